@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan of kiedualport was reviewed before design work by reading and hand
+calculation only. The table keeps each finding with the test or run that
+covers it. A second reading of the plan against the specification added the
+cases R10 to R13. Runs named here are rows and benches of
+``signoff run signoff/kiedualport.toml`` unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Read address and read wordline enable change on the same edge, so the
+       old row fires for 30 to 180 ps and pulls down bitlines that must stay
+       high. Consecutive checkerboard rows are complementary, so eight columns
+       misread at the fast corners.
+     - serious
+     - The precharge release and the read wordline enable come from the
+       falling edge half a tick after the address is registered.
+     - func_fast and func_lp at every corner (checkerboard read in row order),
+       rbl_margin through rf_decoder in the sequencer's order, seq_cosim order
+       check.
+   * - R2
+     - After a read that discharges the bitline, the amplifier output rests
+       near 0.8 to 1.3 V and the output inverter conducts 1 to 25 uA a column.
+     - serious
+     - A PMOS holds the amplifier output at VDD while both tails are off,
+       gated from the latch's enable after its switch.
+     - standby and lp_power, whose last read before the measurement
+       discharges the RBL in every column.
+   * - R3
+     - The IREF pin floats in standby while the bench still feeds current.
+     - serious
+     - BIAS_EN low disconnects the diode and clamps the IREF pin to VSS
+       through an NMOS. The bench removes IREF only while ASLEEP is high.
+     - standby (IREF pin voltage through the run, data read back after
+       wake-up), bias_wake (pin voltage in standby).
+   * - R4
+     - Ungated sequencer flip-flops take about 40 uW at 16 MHz, against the
+       15 uW limit, and d_cosim hides it.
+     - serious
+     - The sequencer gates its clock with sky130_fd_sc_hd__dlclkp.
+     - The flow bench, which will print the sequencer's power at the
+       low-power activity. Not built yet, listed in signoff/pending.
+   * - R5
+     - The low-power access budget used 1 IREF at ss_cold and left out the
+       tail node fall and the slow inverter ramp.
+     - minor
+     - The low-power tail is 2 IREF and the schedule uses half ticks.
+     - access_lp at ss_cold (func_lp).
+   * - R6
+     - The write rule bounded the pull-down, not the pull-up, so a 0.84 um
+       pull-up at sf_cold stalls the write.
+     - minor
+     - Access over pull-up current at sf_cold at least 1.3, minimum pull-up,
+       minimum-length access device.
+     - func_fast and func_lp at sf_cold, cell_write at sf_cold (outside CI
+       rows, figure write_ratio).
+   * - R7
+     - The write driver started on the edge that closes the latch, so WBL
+       coupling could disturb a late latch.
+     - minor
+     - The write phase starts half a tick after the latch closes.
+     - The simultaneous write and read cycle of func_fast at ss_cold,
+       seq_cosim order check.
+   * - R8
+     - SLEEP and a request on the same idle edge removed the bias during the
+       read.
+     - minor
+     - The request wins, and BIAS_EN stays high until a started access ends.
+     - seq_cosim (sleep with a request on the same edge).
+   * - R9
+     - CI time was underestimated for the function benches.
+     - minor
+     - The function benches are timed at tt on the first whole netlist, CLK
+       is generated in the digital domain and only the read nodes are saved.
+     - CPU time of each bench and the CI wall time in the design notes.
+   * - R10
+     - A decoder with A3 wired to A2, or two swapped data bits, passes every
+       checkerboard read, because equal-parity words are equal.
+     - serious
+     - func_fast writes and reads a walking bit (word a holds only bit a).
+     - func_fast at every corner (bits_read counts the walking pass).
+   * - R11
+     - A wake-up count sized in low-power ticks ends ten times too early at
+       160 MHz, so the first fast read after standby finds the tails unbiased.
+     - serious
+     - One wake-up count for both modes, sized at 160 MHz from the ss_cold
+       wake-up time. func_fast ends with a low-power read, standby with CLK
+       and IREF stopped, and a fast read on the first RDY.
+     - func_fast at every corner (the first-RDY read), bias_wake at ss_cold.
+   * - R12
+     - The access figure left out the sequencer's clock tree, clock gate and
+       flip-flop delay.
+     - serious
+     - The co-simulation adds the Liberty estimate of that delay at the slow
+       corner as an explicit output delay of every sequencer output.
+     - access_fast and access_lp (func_fast, func_lp). The routed delay
+       replaces the estimate with the flow, listed in signoff/pending.
+   * - R13
+     - Without an acknowledgement of standby, CLK can be stopped with the
+       tails on, 256 uA against the 2 uA limit.
+     - serious
+     - A registered ASLEEP output rises once BIAS_EN is low and every standby
+       level is in place. CLK and IREF may stop only while it is high.
+     - seq_cosim, standby (the bench stops CLK and IREF after ASLEEP).
