@@ -1,0 +1,43 @@
+RTL := rtl/rf_sequencer_cosim.sv rtl/rf_sequencer.sv rtl/sky130_fd_sc_hd__dlclkp_1.sim.sv
+COSIM_DIR := build/cosim
+COSIM_LIB := build/rf_sequencer_cosim.so
+SEQ_STIMULUS := bench/seq_cosim_clock.txt bench/seq_cosim_stimulus.spice
+
+.PHONY: all netlists test clean
+
+all: $(COSIM_LIB) $(SEQ_STIMULUS)
+
+# vlnggen names its output after the first argument ending in .v, so with .sv sources it writes
+# a bare ".so", which is renamed here. The port order that it found is checked against the one
+# that spice/rf_sequencer.spice wires. --x-initial-edge gives the asynchronous reset its falling
+# edge when RST_N starts low, as an event-driven simulator would, because two-state Verilator
+# otherwise sees no edge and leaves every flop at zero instead of its reset value.
+$(COSIM_LIB): $(RTL) Makefile
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen -- --x-initial-edge --top-module rf_sequencer_cosim \
+		$(addprefix $(CURDIR)/,$(RTL)) </dev/null >vlnggen.log 2>&1
+	test -f $(COSIM_DIR)/.so || { tail -20 $(COSIM_DIR)/vlnggen.log; exit 1; }
+	grep -q '^VL_DATA([0-9]*,pins_in,29,0)$$' $(COSIM_DIR)/_obj_dir/inputs.h
+	test "$$(grep -c '^VL_DATA' $(COSIM_DIR)/_obj_dir/inputs.h)" = 1
+	test "$$(grep '^VL_DATA' $(COSIM_DIR)/_obj_dir/outputs.h | cut -d, -f2 | tr '\n' ' ')" = "control_out word_out "
+	mv $(COSIM_DIR)/.so $@
+
+# the wake-up count in the RTL sets the length of the sequencer bench
+$(SEQ_STIMULUS) &: rtl/rf_sequencer.sv bench/seq_cosim_stimulus.py
+	python3 bench/seq_cosim_stimulus.py
+
+# regular netlists and whole-macro benches, committed beside their generators
+netlists:
+	python3 tools/gen_top.py
+	python3 tools/make_benches.py
+
+test: all
+	python3 tools/gen_top.py --check
+	python3 tools/make_benches.py --check
+	mkdir -p build
+	python3 -m pytest -q --junitxml=build/pytest.xml tests
+	signoff run signoff/kiedualport.toml
+
+clean:
+	rm -rf $(COSIM_DIR) $(COSIM_LIB)
