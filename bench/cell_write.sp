@@ -191,38 +191,46 @@ print write_ratio read_current_ua
 tran 0.05n 150n
 let mid = v(vdd)[0]/2
 
+* Every measure starts from an impossible value, so one that fails is caught below instead of
+* leaving an old number behind.
+let unset = 1e6
+let missing = 0
+
 * wordline to the storage nodes crossing, column 0 rises first and column 1 falls first
 let even = v(xcell0.q) - v(xcell0.qb)
 let odd = v(xcell1.q) - v(xcell1.qb)
+foreach name even_rise1 even_fall even_rise2 odd_fall1 odd_rise odd_fall2
+  let $name = unset
+end
 meas tran even_rise1 trig v(wl5) val=mid rise=1 targ even val=0 cross=1
 meas tran even_fall trig v(wl5) val=mid rise=2 targ even val=0 cross=2
 meas tran even_rise2 trig v(wl5) val=mid rise=3 targ even val=0 cross=3
 meas tran odd_fall1 trig v(wl5) val=mid rise=1 targ odd val=0 cross=1
 meas tran odd_rise trig v(wl5) val=mid rise=2 targ odd val=0 cross=2
 meas tran odd_fall2 trig v(wl5) val=mid rise=3 targ odd val=0 cross=3
-let rises = vector(3)
-let rises[0] = even_rise1
-let rises[1] = even_rise2
-let rises[2] = odd_rise
-let falls = vector(3)
-let falls[0] = even_fall
-let falls[1] = odd_fall1
-let falls[2] = odd_fall2
-let write1_ns = 1e9*vecmax(rises)
-let write0_ns = 1e9*vecmax(falls)
-let write_ns = (write1_ns + write0_ns + abs(write1_ns - write0_ns))/2
-print write1_ns write0_ns write_ns
+foreach name even_rise1 even_fall even_rise2 odd_fall1 odd_rise odd_fall2
+  let missing = missing + ($name eq unset)
+end
 
 * every cell checked after each write, once the write driver has let go
+foreach name done1 done2 done3
+  let $name = unset
+end
 meas tran done1 when v(wde)=mid fall=1
 meas tran done2 when v(wde)=mid fall=2
 meas tran done3 when v(wde)=mid fall=3
+foreach name done1 done2 done3
+  let missing = missing + ($name eq unset)
+end
 let check1 = done1 + 2n
 let check2 = done2 + 2n
 let check3 = done3 + 2n
 let write_errors = 0
 foreach col 0 2 4 6 8 10 12 14
   let diff = v(xcell{$col}.q) - v(xcell{$col}.qb)
+  let first = -unset
+  let second = unset
+  let third = -unset
   meas tran first find diff at=$&check1
   meas tran second find diff at=$&check2
   meas tran third find diff at=$&check3
@@ -230,12 +238,24 @@ foreach col 0 2 4 6 8 10 12 14
 end
 foreach col 1 3 5 7 9 11 13 15
   let diff = v(xcell{$col}.q) - v(xcell{$col}.qb)
+  let first = unset
+  let second = -unset
+  let third = unset
   meas tran first find diff at=$&check1
   meas tran second find diff at=$&check2
   meas tran third find diff at=$&check3
   let write_errors = write_errors + (first gt 0) + (second lt 0) + (third gt 0)
 end
-print write_errors
+
+if missing eq 0
+  let write1_ns = 1e9*max(max(even_rise1, even_rise2), odd_rise)
+  let write0_ns = 1e9*max(max(even_fall, odd_fall1), odd_fall2)
+  let write_ns = max(write1_ns, write0_ns)
+  print write1_ns write0_ns write_ns
+  print write_errors
+else
+  echo cell_write: no write time or error count because a wordline edge or cell crossing was not found
+end
 .endc
 
 .end

@@ -48,13 +48,13 @@ xmgn hold hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xmh output hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, restores the output within one half tick
 
 * output inverter
-* The pull-down is a current sink switched with the tail at a sixteenth of its current, so the
-* threshold sits at the balanced output level VDD - |VGS3| in both modes and at every corner.
-xmip sense output VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ an eighth of xm4 against a sixteenth of the tail, the density of xm4 at balance
-xmis sense SAE_F sink_fast VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-xmiu sink_fast VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, a sixteenth of the fast tail
-xmit sense SAE_L sink_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-xmiv sink_low VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ an eighth of a unit, a sixteenth of the low-power tail
+* The pull-down mirrors a replica of xmip whose gate is on the mirror node, so the inverter trips
+* with the amplifier balanced in both modes. A sink ratioed to the tail trips 20 mV off at ff_hot,
+* because the short pull-up sees twice the drain voltage of xm4 and its DIBL shifts the threshold.
+xmip sense output VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ an eighth of xm4, so the stage draws an eighth of the tail
+xmrp replica mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches xmip
+xmrn replica replica VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, lifts the replica node toward the latch threshold
+xmsn sense replica VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xmrn
 xmir sense hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps sense low outside the window and in standby
 
 * latch

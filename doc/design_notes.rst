@@ -1,0 +1,80 @@
+Design notes
+============
+
+These notes keep the design failures met while the first cut was built, each
+with its cause and fix, and the places where the design departs from the plan
+in the Architecture document. Figures name the run that made them. All of them
+come from the schematic (transistor netlists with estimated wire loads and
+junction areas), because no block is drawn yet.
+
+Departures from the plan
+------------------------
+
+Sequencer outputs on both edges
+   The plan has every sequencer output straight from a flip-flop. PRE_N,
+   SAE_F, SAE_L, SAL and WDE change on rising and on falling edges, so each is
+   the exclusive OR of a rising-edge and a falling-edge flip-flop. Only one of
+   the two toggles at any edge, so the output has no glitch, but it passes one
+   gate more than a plain flip-flop output.
+
+Co-simulation vectors
+   The plan asks for one input vector and one output vector. ngspice's
+   Verilator shim reads each output bit with a 32-bit integer shift, so an
+   output vector of more than 32 bits comes back wrong. The wrapper has one
+   input vector (30 bits) and two output vectors, the ten control lines and
+   the 24 register outputs.
+
+Sequencer delay in the co-simulation
+   d_cosim updates its outputs without the mapped design's delays. Every
+   sequencer output therefore passes a d_buffer whose delay is the Liberty
+   estimate of the clock path at ss_n40C_1v60 (two clkbuf_4 of 0.4 ns, the
+   dlclkp gate about 0.4 ns, dfrtp clock to Q 0.6 to 0.8 ns), 1.5 ns for a
+   flip-flop output and 1.8 ns for an output that also passes the xor2 cell.
+   The same delay is used at every corner, so the access figures at the fast
+   corners are pessimistic. The routed delay from the flow replaces the
+   estimate once the flow exists, and stands in signoff/pending until then.
+
+Wake-up count
+   The sequencer counts one fixed number of CLK ticks (WAKE_TICKS) after
+   reset and after standby, whatever the mode, so the count is sized in
+   fast-mode ticks from the bias wake-up time at ss_cold. In low-power mode the
+   same count lasts ten times longer, which costs only wake-up time.
+
+ASLEEP
+   The plan lets CLK and IREF stop once SLEEP has been taken, but a request on
+   the same edge wins, so SLEEP high and RDY low cannot tell the two cases
+   apart. A registered ASLEEP output rises half a tick after BIAS_EN falls and
+   the standby levels are in place, and falls half a tick after SLEEP is seen
+   low. CLK and IREF may be stopped only while ASLEEP is high.
+
+Wire loads
+   The estimated wire loads are plain capacitors to VSS in their own include
+   (wire_loads.spice), because the kit has no capacitor model for a metal
+   wire's capacitance to the substrate.
+
+Design failures
+---------------
+
+Reset in two-state Verilator
+   With RST_N low from time zero, Verilator saw no falling edge on the
+   asynchronous reset and left every flip-flop at zero, so BIAS_EN started low
+   and the precharge off. The library is now built with ``--x-initial-edge``,
+   which gives the reset its initial edge as an event-driven simulator would.
+
+Output vector wider than 32 bits
+   A single 34-bit output vector came back with its upper bits wrong, because
+   the shim shifts a 32-bit integer. The outputs were split into two vectors.
+
+vlnggen output name
+   vlnggen names its library after the first source ending in ``.v``, so with
+   SystemVerilog sources it wrote a bare ``.so``. The Makefile renames it and
+   checks the port order that vlnggen found against the one that the netlist
+   wires.
+
+Comparison in an ngspice control block
+   ``>`` in a ``.control`` block is an output redirection, so a comparison
+   written with it created a file instead of testing. Comparisons use ``gt``.
+
+Reserved word
+   A signal named ``within`` failed to parse, because it is a SystemVerilog
+   keyword. It was renamed.
