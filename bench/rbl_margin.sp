@@ -180,8 +180,8 @@ cq q 0 6f
 
 * wire and the other 15 columns
 * Wire is taken at 0.2 fF/um and a 0.15 um gate at about 1.75 fF per um of width with overlap.
-* The tail mirrors sit in triode while their switches are off, so each of the 19 mirror units and
-* the low-power sink on VBN counts with its whole gate, about 97 fF a column.
+* The tail mirrors sit in triode while their switches are off, so each of the 18 mirror units on
+* VBN counts with its whole gate, about 85 fF a column.
 
 * wordlines: 55 um of wire with 15 read gates or 30 access gates
 crwl0 rwl0 0 22f
@@ -229,7 +229,7 @@ csae_f sae_f 0 112f
 csae_l sae_l 0 46f
 csal sal 0 44f
 cvref vref 0 168f
-cvbn vbn 0 1470f
+cvbn vbn 0 1300f
 cvcn vcn 0 260f
 
 * decoder inputs, enables and data
@@ -259,55 +259,61 @@ let mid = v(vdd)[0]/2
 * Every measure starts from an impossible value, so one that fails is caught below instead of
 * leaving an old number behind.
 let unset = 1e6
-
-* sense enable edges
-let sense_low_fast = unset
-let sense_high_fast = unset
-let sense_low_lp = unset
-let sense_high_lp = unset
-meas tran sense_low_fast when v(sae_f)=mid rise=1
-meas tran sense_high_fast when v(sae_f)=mid rise=2
-meas tran sense_low_lp when v(sae_l)=mid rise=1
-meas tran sense_high_lp when v(sae_l)=mid rise=2
-
-* bitline and reference at each edge
-let rbl_low_fast = unset
-let vref_low_fast = unset
-let rbl_high_fast = unset
-let vref_high_fast = unset
-let rbl_low_lp = unset
-let vref_low_lp = unset
-let rbl_high_lp = unset
-let vref_high_lp = unset
-meas tran rbl_low_fast find v(rbl) when v(sae_f)=mid rise=1
-meas tran vref_low_fast find v(vref) when v(sae_f)=mid rise=1
-meas tran rbl_high_fast find v(rbl) when v(sae_f)=mid rise=2
-meas tran vref_high_fast find v(vref) when v(sae_f)=mid rise=2
-meas tran rbl_low_lp find v(rbl) when v(sae_l)=mid rise=1
-meas tran vref_low_lp find v(vref) when v(sae_l)=mid rise=1
-meas tran rbl_high_lp find v(rbl) when v(sae_l)=mid rise=2
-meas tran vref_high_lp find v(vref) when v(sae_l)=mid rise=2
-
 let missing = 0
-foreach name sense_low_fast sense_high_fast sense_low_lp sense_high_lp
+
+* sense windows, from the sense enable edge to the latch closing
+foreach name open_low_fast open_high_fast open_low_lp open_high_lp
+  let $name = unset
+end
+foreach name close_low_fast close_high_fast close_low_lp close_high_lp
+  let $name = unset
+end
+meas tran open_low_fast when v(sae_f)=mid rise=1
+meas tran open_high_fast when v(sae_f)=mid rise=2
+meas tran open_low_lp when v(sae_l)=mid rise=1
+meas tran open_high_lp when v(sae_l)=mid rise=2
+meas tran close_low_fast when v(sal)=mid fall=1
+meas tran close_high_fast when v(sal)=mid fall=2
+meas tran close_low_lp when v(sal)=mid fall=3
+meas tran close_high_lp when v(sal)=mid fall=4
+foreach name open_low_fast open_high_fast open_low_lp open_high_lp
   let missing = missing + ($name eq unset)
 end
-foreach name rbl_low_fast vref_low_fast rbl_high_fast vref_high_fast
-  let missing = missing + ($name eq unset)
-end
-foreach name rbl_low_lp vref_low_lp rbl_high_lp vref_high_lp
+foreach name close_low_fast close_high_fast close_low_lp close_high_lp
   let missing = missing + ($name eq unset)
 end
 
-* stored data at each edge: row 5 holds a one for the first read of each mode and a zero for the
-* second, and every other row holds a one
+* bitline against the reference
+* The margin is the smallest over the whole window rather than the value at the enable edge,
+* because the tail's kickback and the leakage of the other cells act after that edge.
+let below = v(vref) - v(rbl)
+let above = v(rbl) - v(vref)
+foreach name low_fast high_fast low_lp high_lp
+  let $name = unset
+end
+if missing eq 0
+  meas tran low_fast min below from=$&open_low_fast to=$&close_low_fast
+  meas tran high_fast min above from=$&open_high_fast to=$&close_high_fast
+  meas tran low_lp min below from=$&open_low_lp to=$&close_low_lp
+  meas tran high_lp min above from=$&open_high_lp to=$&close_high_lp
+end
+foreach name low_fast high_fast low_lp high_lp
+  let missing = missing + ($name eq unset)
+end
+
+* stored data at each window: row 5 holds a one for the first read of each mode and a zero for
+* the second, and every other row holds a one
 let cells_wrong = 0
-let edges = vector(4)
-let edges[0] = sense_low_fast
-let edges[1] = sense_high_fast
-let edges[2] = sense_low_lp
-let edges[3] = sense_high_lp
-foreach n 0 1 2 3
+let edges = vector(8)
+let edges[0] = open_low_fast
+let edges[1] = close_low_fast
+let edges[2] = open_high_fast
+let edges[3] = close_high_fast
+let edges[4] = open_low_lp
+let edges[5] = close_low_lp
+let edges[6] = open_high_lp
+let edges[7] = close_high_lp
+foreach n 0 1 2 3 4 5 6 7
   let moment = edges[$n]
   foreach row 0 1 2 3 4 6 7 8 9 10 11 12 13 14 15
     let held = -1
@@ -315,19 +321,21 @@ foreach n 0 1 2 3
     let cells_wrong = cells_wrong + (held lt mid)
   end
 end
-let selected_one = -1
-let selected_zero = unset
-meas tran selected_one find v(xcol.xc5.q) at=$&sense_low_fast
-meas tran selected_zero find v(xcol.xc5.q) at=$&sense_high_fast
-let cells_wrong = cells_wrong + (selected_one lt mid) + (selected_zero gt mid)
-let selected_one = -1
-let selected_zero = unset
-meas tran selected_one find v(xcol.xc5.q) at=$&sense_low_lp
-meas tran selected_zero find v(xcol.xc5.q) at=$&sense_high_lp
-let cells_wrong = cells_wrong + (selected_one lt mid) + (selected_zero gt mid)
+foreach n 0 1 4 5
+  let moment = edges[$n]
+  let selected_one = -1
+  meas tran selected_one find v(xcol.xc5.q) at=$&moment
+  let cells_wrong = cells_wrong + (selected_one lt mid)
+end
+foreach n 2 3 6 7
+  let moment = edges[$n]
+  let selected_zero = unset
+  meas tran selected_zero find v(xcol.xc5.q) at=$&moment
+  let cells_wrong = cells_wrong + (selected_zero gt mid)
+end
 print cells_wrong
 
-* data latched as each sense window closes
+* data latched as each window closes, one for a discharged bitline
 let q_low_fast = -1
 let q_high_fast = unset
 let q_low_lp = -1
@@ -342,10 +350,10 @@ print read_errors
 * margins, given only when every measure came through and the array held the intended data
 if missing eq 0
   if cells_wrong eq 0
-    let margin_low_fast_mv = 1000*(vref_low_fast - rbl_low_fast)
-    let margin_high_fast_mv = 1000*(rbl_high_fast - vref_high_fast)
-    let margin_low_lp_mv = 1000*(vref_low_lp - rbl_low_lp)
-    let margin_high_lp_mv = 1000*(rbl_high_lp - vref_high_lp)
+    let margin_low_fast_mv = 1000*low_fast
+    let margin_high_fast_mv = 1000*high_fast
+    let margin_low_lp_mv = 1000*low_lp
+    let margin_high_lp_mv = 1000*high_lp
     let margin_fast_mv = min(margin_low_fast_mv, margin_high_fast_mv)
     let margin_lp_mv = min(margin_low_lp_mv, margin_high_lp_mv)
     let margin_mv = min(margin_fast_mv, margin_lp_mv)
@@ -355,7 +363,7 @@ if missing eq 0
     echo rbl_margin: no margin given because the array did not hold the intended data
   end
 else
-  echo rbl_margin: no margin given because a sense enable edge or bitline level was not found
+  echo rbl_margin: no margin given because a sense window edge or bitline level was not found
 end
 .endc
 
