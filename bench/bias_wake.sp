@@ -5,7 +5,6 @@ bias_wake: rf_bias waking from standby into the tails of 16 columns, fast tails 
 
 .param edge=150p
 .param wake_at=2u
-.param stop=12u
 
 * The bench drivers and IREF run from vdd, the bias and the columns from vdd_macro, whose
 * current is the figure.
@@ -129,7 +128,7 @@ cq15 q15 0 6f
 .ic v(xsa8.latch)=0 v(xsa9.latch)=0 v(xsa10.latch)=0 v(xsa11.latch)=0 v(xsa12.latch)=0 v(xsa13.latch)=0 v(xsa14.latch)=0 v(xsa15.latch)=0
 
 .control
-save v(vdd) v(iref) v(bias_en) v(vbn) v(vcn) vmacro#branch
+save v(vdd) v(iref) v(bias_en) v(vbn) v(vcn) vmacro#branch @m.xsa0.xmfs.msky130_fd_pr__nfet_01v8[id]
 tran 5n 12u
 
 * standby, the last microsecond before wake-up
@@ -138,21 +137,27 @@ meas tran standby_current avg vmacro#branch from=1u to=2u
 let iref_pin_standby_mv = 1000*iref_pin_max
 let bias_standby_na = -1e9*standby_current
 
-* wake-up to within 1 % of the final levels
+* wake-up
+* The bias counts as settled once the fast tail of a column stays within 1 % of its final
+* current. VBN overshoots by about 50 mV while VCN is still rising, so the tail passes its
+* final value well before it settles.
 let middle = v(vdd)[0]/2
 meas tran enable_rise when v(bias_en)=$&middle rise=1
-meas tran vbn_final find v(vbn) at=12u
-meas tran vcn_final find v(vcn) at=12u
+let tail = @m.xsa0.xmfs.msky130_fd_pr__nfet_01v8[id]
+meas tran tail_final avg tail from=11u to=12u
+meas tran vbn_final avg v(vbn) from=11u to=12u
+meas tran vcn_final avg v(vcn) from=11u to=12u
+let tail_error = abs(tail/tail_final - 1)
 let vbn_error = abs(v(vbn)/vbn_final - 1)
 let vcn_error = abs(v(vcn)/vcn_final - 1)
+meas tran tail_settled when tail_error=0.01 cross=last
 meas tran vbn_settled when vbn_error=0.01 cross=last
 meas tran vcn_settled when vcn_error=0.01 cross=last
-let settled = (vbn_settled + vcn_settled + abs(vbn_settled - vcn_settled))/2
-let wake_ns = 1e9*(settled - enable_rise)
+let wake_ns = 1e9*(tail_settled - enable_rise)
 let vbn_wake_ns = 1e9*(vbn_settled - enable_rise)
 let vcn_wake_ns = 1e9*(vcn_settled - enable_rise)
-print wake_ns vbn_wake_ns vcn_wake_ns iref_pin_standby_mv bias_standby_na
-wrdata /work/main/build/sa_bias/scratch/wake v(vbn) v(vcn) v(iref) vmacro#branch
+let tail_ua = 1e6*tail_final
+print wake_ns vbn_wake_ns vcn_wake_ns tail_ua iref_pin_standby_mv bias_standby_na
 .endc
 
 .end
