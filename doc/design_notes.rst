@@ -47,6 +47,14 @@ ASLEEP
    the standby levels are in place, and falls half a tick after SLEEP is seen
    low. CLK and IREF may be stopped only while ASLEEP is high.
 
+Skew corners
+   In the kit's combined parameter files the sf corner lowers the threshold
+   and raises the mobility of nfet_01v8 (vth0 shifted by -27 mV, u0 by +5 %),
+   so sf has the fast NMOS and fs the slow one. The weakest write is
+   therefore at fs_hot, not at sf_cold as the plan assumed. cell_write gives
+   a write ratio (access over pull-up current) of 2.12 at fs_hot, 2.02 at fs
+   and 1.62 V, and 5.95 at sf_cold, all above the rule of 1.3.
+
 Wire loads
    The estimated wire loads are plain capacitors to VSS in their own include
    (wire_loads.spice), because the kit has no capacitor model for a metal
@@ -54,6 +62,33 @@ Wire loads
 
 Design failures
 ---------------
+
+Sense amplifier leakage in standby
+   The 16 amplifiers and the bias drew 1.9 uA in standby at ff_hot in
+   bias_wake, against the 2 uA limit for the whole macro. pfet_01v8 at
+   0.15 um leaks about 25 nA per um of width at ff, 1.98 V and 70 C, and the
+   output stage, the latch and the output driver each had such a PMOS off
+   across the supply. Every PMOS that is off in standby is now at least
+   0.18 um long (the latch feedback 0.25 um) and the output driver is 1.5 um
+   wide. bias_wake then gave 56.7 nA at ff_hot. In a one-column deck at
+   ss_cold this costs 0.2 ns of the fast sense time (0.91 to 1.11 ns) and
+   0.8 ns of the low-power one (7.57 to 8.37 ns), both inside the plan's
+   sense budget.
+
+Kickback hidden by an edge measure
+   rbl_margin first read the bitline at the sense-enable edge and gave
+   184 mV at tt. The tail's turn-on pulls the floating bitline about 125 mV
+   down through the gate of M1 just after that edge, while VREF recovers
+   within 0.2 ns. The margin is now the smallest gap over the whole window,
+   from sense enable to the latch closing, which gives 79 to 89 mV over the
+   five corners.
+
+Wake-up time taken on the bias voltages
+   bias_wake first took the wake-up time as the later of VBN and VCN within
+   1 % of their final levels. VBN overshoots by about 50 mV while VCN rises,
+   so the tail current runs at up to 2.3 times its final value during the
+   wake-up. The figure is now the time for a column's fast tail current to
+   stay within 1 % of its final value.
 
 Reset in two-state Verilator
    With RST_N low from time zero, Verilator saw no falling edge on the

@@ -45,11 +45,11 @@ xmls tail SAE_L low_cascode VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as
 * latch enable
 xmep latch_enable_n SAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmen latch_enable_n SAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xmbp latch_enable latch_enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the switch, the feedback and the hold chain
+xmbp latch_enable latch_enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the clocked input, the feedback and the hold chain
 xmbn latch_enable latch_enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * output hold
-* The hold and the sense reset follow the latch switch by one and two gates, so they act only
+* The hold and the sense reset follow the latch enable by one and two gates, so they act only
 * once the latch has closed on the falling SAL edge.
 xmhp hold_n latch_enable VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmhn hold_n latch_enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -68,8 +68,14 @@ xmsn sense replica VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.121
 xmir sense hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps sense low outside the window and in standby
 
 * latch
-xmtn sense latch_enable latch VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xmtp sense latch_enable_n latch VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in standby with a stored one across it
+* The latch takes sense through a clocked inverter rather than a transmission gate. Through a
+* gate, a stored one shared its charge with sense at the window's start and held it mid-rail
+* against the replica sink, which starts from zero each window, so a zero after a one was lost
+* at ss_cold.
+xmcp1 clocked_p sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos, series pair matches the pull-down
+xmcp2 latch latch_enable_n clocked_p VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xmcp1, off in standby with a stored zero across it
+xmcn2 latch latch_enable clocked_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmcn1 clocked_n sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sense sees two small gates only
 xmlp latch_n latch VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in standby with a stored one
 xmln latch_n latch VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmfp1 feedback_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in standby with a stored zero, feedback needs no speed
@@ -78,7 +84,7 @@ xmfn2 latch latch_enable_n feedback_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 xmfn1 feedback_n latch_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * output driver
-xmqp Q latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the output cell and its wire, widened for the 0.18 um length
-xmqn Q latch_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as xmqp
+xmqp Q latch VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the output cell and its wire, widened for the 0.18 um length
+xmqn Q latch VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as xmqp
 
 .ends rf_sense

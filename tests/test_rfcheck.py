@@ -74,6 +74,21 @@ def test_falling_edge_is_timed_on_its_own_direction():
     assert result["access_ns"] == pytest.approx(6.1, abs=1e-3)
 
 
+def test_glitch_is_timed_on_its_return():
+    # bit 6 holds a one from the read before, dips at 6 ns and is back by 8.1 ns
+    data = waveform([(50e-9, 6, True), (106e-9, 6, False), (108e-9, 6, True)], 300e-9)
+    result = rfcheck.score(data, plan([(100e-9, 0, 1 << 6)]), VDD)
+    assert result["bit_errors"] == 0
+    assert result["access_ns"] == pytest.approx(8.1, abs=1e-3)
+
+
+def test_steady_bits_give_no_access_time():
+    data = waveform([(50e-9, 1, True)], 300e-9)
+    result = rfcheck.score(data, plan([(100e-9, 0, 1 << 1)]), VDD)
+    assert result["bit_errors"] == 0
+    assert result["access_ns"] is None
+
+
 def test_wrong_bit_is_counted():
     data = waveform([(105e-9, 4, True)], 300e-9)
     result = rfcheck.score(data, plan([(100e-9, 0, 1 << 5)]), VDD)

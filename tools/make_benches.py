@@ -2,7 +2,7 @@
 """Type out the whole-macro benches and the schedules that tools/rfcheck.py reads.
 
 Writes bench/NAME.sp, bench/NAME.clock and bench/NAME.schedule.json for
-func_fast, func_lp, standby and lp_power. The outputs are committed beside
+func_fast, func_lp, func_walk, standby and lp_power. The outputs are committed beside
 this script; `--check` fails when one of them is out of date.
 """
 
@@ -167,7 +167,7 @@ def wrap(words, width=100):
     return lines
 
 
-def deck(name, title, timeline, max_step, saves, measures):
+def deck(name, title, timeline, saves, measures):
     stop = timeline.stop_time()
     lines = [title, GENERATED, "", ".include ../spice/kiedualport.spice", ""]
 
@@ -208,7 +208,8 @@ def deck(name, title, timeline, max_step, saves, measures):
 
     lines += [".csparam vdd_value={vdd}", "", ".control", "set wr_singlescale", "set wr_vecnames"]
     lines += wrap(["save"] + saves)
-    lines.append(f"tran 1n {stop:.6e} 0 {max_step}")
+    # The first argument of tran also caps the step, so edges and breakpoints set the steps here.
+    lines.append(f"tran 20n {stop:.6e}")
     lines += wrap([f"wrdata {name}.data"] + saves)
     lines += measures
     lines += [".endc", "", ".end", ""]
@@ -226,7 +227,7 @@ def q_saves():
     return [f"v(Q{i})" for i in range(BITS)] + ["v(RDY)", "v(ASLEEP)"]
 
 
-def function_bench(timing, walking, lp_wake):
+def function_bench(timing):
     wake = wake_ticks()
     timeline = Timeline()
     timeline.reset(timing["period"], wake)
@@ -244,25 +245,29 @@ def function_bench(timing, walking, lp_wake):
                         expect=checkerboard(12) if read is not None else None)
     for address in range(WORDS):
         timeline.access(timing, read=address, expect=checkerboard(address) ^ 0xFFFF)
+    return timeline
 
-    if walking:
-        for address in range(WORDS):
-            timeline.access(timing, write=(address, 1 << address))
-        for address in range(WORDS):
-            timeline.access(timing, read=address, expect=1 << address)
 
-    if lp_wake:
-        # low-power read, standby, and a fast read on the first RDY after wake-up
-        timeline.idle(timing, 4)
-        timeline.idle(LOW_POWER, 2)
-        timeline.access(LOW_POWER, read=3, expect=(1 << 3) if walking else checkerboard(3) ^ 0xFFFF,
-                        timed=False)
-        timeline.sleep(LOW_POWER, standby=1.0e-6, wake=wake)
-        timeline.resume(timing)
-        timeline.cycles(timing["period"], wake + 1)
-        timeline.access(timing, read=5, expect=(1 << 5) if walking else checkerboard(5) ^ 0xFFFF,
-                        first_ready=True)
-        timeline.idle(timing, 2)
+def walk_bench():
+    wake = wake_ticks()
+    timeline = Timeline()
+    timeline.reset(FAST["period"], wake)
+
+    # walking bit, word a holding only bit a
+    for address in range(WORDS):
+        timeline.access(FAST, write=(address, 1 << address))
+    for address in range(WORDS):
+        timeline.access(FAST, read=address, expect=1 << address)
+
+    # low-power read, standby, and a fast read on the first RDY after wake-up
+    timeline.idle(FAST, 4)
+    timeline.idle(LOW_POWER, 2)
+    timeline.access(LOW_POWER, read=3, expect=1 << 3, timed=False)
+    timeline.sleep(LOW_POWER, standby=1.0e-6, wake=wake)
+    timeline.resume(FAST)
+    timeline.cycles(FAST["period"], wake + 1)
+    timeline.access(FAST, read=5, expect=1 << 5, first_ready=True)
+    timeline.idle(FAST, 2)
     return timeline
 
 
@@ -326,15 +331,17 @@ def schedule(timeline, name):
 def outputs():
     files = {}
 
-    def add(name, title, timeline, max_step, saves, measures):
-        files[f"bench/{name}.sp"] = deck(name, title, timeline, max_step, saves, measures)
+    def add(name, title, timeline, saves, measures):
+        files[f"bench/{name}.sp"] = deck(name, title, timeline, saves, measures)
         files[f"bench/{name}.clock"] = clock_file(timeline)
         files[f"bench/{name}.schedule.json"] = json.dumps(schedule(timeline, name), indent=1) + "\n"
 
-    add("func_fast", "func_fast: checkerboard, inverse and walking bit at 20 MHz in fast mode",
-        function_bench(FAST, walking=True, lp_wake=True), "2n", q_saves(), [])
+    add("func_fast", "func_fast: checkerboard and inverse at 20 MHz in fast mode",
+        function_bench(FAST), q_saves(), [])
     add("func_lp", "func_lp: checkerboard and inverse at 1 MHz in low-power mode",
-        function_bench(LOW_POWER, walking=False, lp_wake=False), "10n", q_saves(), [])
+        function_bench(LOW_POWER), q_saves(), [])
+    add("func_walk", "func_walk: walking bit at 20 MHz, standby, and a fast read on the first RDY",
+        walk_bench(), q_saves(), [])
 
     timeline = standby_bench()
     first, last = timeline.windows["standby"]
@@ -350,7 +357,7 @@ def outputs():
         "echo \"iref_pin_standby_mv = $&iref_pin_standby_mv\"",
     ]
     add("standby", "standby: supply current asleep with clock and IREF stopped, data read back",
-        timeline, "5n", q_saves() + ["v(IREF)", "vdd#branch"], measures)
+        timeline, q_saves() + ["v(IREF)", "vdd#branch"], measures)
 
     timeline = lp_power_bench()
     windows = timeline.windows
@@ -369,7 +376,7 @@ def outputs():
         "echo \"read_energy_pj = $&read_energy_pj\"",
     ]
     add("lp_power", "lp_power: average power, read and write alternating at 1 MHz in low-power mode",
-        timeline, "10n", q_saves() + ["vdd#branch", "viref_supply#branch"], measures)
+        timeline, q_saves() + ["vdd#branch", "viref_supply#branch"], measures)
     return files
 
 

@@ -73,8 +73,9 @@ def value_at(time, values, when):
     return values[low] + (values[high] - values[low]) * (when - time[low]) / span
 
 
-def first_crossing(time, values, level, start, end, rising):
-    """Time at which values first cross level in the given direction within [start, end]."""
+def last_crossing(time, values, level, start, end):
+    """Time of the last crossing of level, either way, within [start, end], or None."""
+    last = None
     previous_time = start
     previous = value_at(time, values, start)
     for index in range(len(time)):
@@ -82,13 +83,12 @@ def first_crossing(time, values, level, start, end, rising):
             continue
         now_time = min(time[index], end)
         now = values[index] if time[index] <= end else value_at(time, values, end)
-        crossed = (previous < level <= now) if rising else (previous > level >= now)
-        if crossed:
-            return previous_time + (level - previous) * (now_time - previous_time) / (now - previous)
+        if (previous < level) != (now < level):
+            last = previous_time + (level - previous) * (now_time - previous_time) / (now - previous)
         if time[index] >= end:
             break
         previous_time, previous = now_time, now
-    return None
+    return last
 
 
 def score(data, schedule, vdd):
@@ -123,14 +123,11 @@ def score(data, schedule, vdd):
                 result["misses"].append(
                     f"word {read['address']} bit {bit} read {got} at {sample:.4e} s, expected {expect}")
                 continue
-            before = int(value_at(time, outputs[bit], edge) > threshold)
-            if read["timed"] and before != expect:
-                crossing = first_crossing(time, outputs[bit], threshold, edge, sample, rising=bool(expect))
-                if crossing is None:
-                    raise CheckError(f"word {read['address']} bit {bit}: no crossing before {sample:.4e} s")
-                delay = crossing - edge
-                if access is None or delay > access:
-                    access = delay
+            # A bit that dips and returns within the sense window is timed on its last crossing.
+            if read["timed"]:
+                crossing = last_crossing(time, outputs[bit], threshold, edge, sample)
+                if crossing is not None and (access is None or crossing - edge > access):
+                    access = crossing - edge
     result["access_ns"] = None if access is None else access * 1e9
     return result
 
