@@ -32,12 +32,13 @@ netlists:
 	python3 tools/gen_top.py
 	python3 tools/make_benches.py
 
+# a whole-macro run holds about 3 GB, so six at a time fit in 24 GB
 test: all
 	python3 tools/gen_top.py --check
 	python3 tools/make_benches.py --check
 	mkdir -p build
 	python3 -m pytest -q --junitxml=build/pytest.xml tests
-	signoff run signoff/kiedualport.toml
+	signoff run signoff/kiedualport.toml -j 6
 
 clean:
 	rm -rf $(COSIM_DIR) $(COSIM_LIB)

@@ -86,16 +86,19 @@ cases R10 to R13. Runs named here are rows and benches of
      - A decoder with A3 wired to A2, or two swapped data bits, passes every
        checkerboard read, because equal-parity words are equal.
      - serious
-     - func_fast writes and reads a walking bit (word a holds only bit a).
-     - func_fast at every corner (bits_read counts the walking pass).
+     - A walking bit is written and read back, word a holding only bit a.
+     - func_walk at tt and ss_cold, rows walking_bit and walking_bit_count
+       of the project's configuration.
    * - R11
      - A wake-up count sized in low-power ticks ends ten times too early at
        160 MHz, so the first fast read after standby finds the tails unbiased.
      - serious
-     - One wake-up count for both modes, sized at 160 MHz from the ss_cold
-       wake-up time. func_fast ends with a low-power read, standby with CLK
-       and IREF stopped, and a fast read on the first RDY.
-     - func_fast at every corner (the first-RDY read), bias_wake at ss_cold.
+     - One wake-up count for both modes, 192 ticks (1.2 us at 160 MHz)
+       against a bias wake-up of 896 ns at ss_cold. A low-power read,
+       standby with CLK and IREF stopped, and a fast read on the first RDY
+       end the walking-bit bench.
+     - func_walk at tt and ss_cold (the first-RDY read), bias_wake at
+       ss_cold (wake_ns).
    * - R12
      - The access figure left out the sequencer's clock tree, clock gate and
        flip-flop delay.
