@@ -51,9 +51,11 @@ Skew corners
    In the kit's combined parameter files the sf corner lowers the threshold
    and raises the mobility of nfet_01v8 (vth0 shifted by -27 mV, u0 by +5 %),
    so sf has the fast NMOS and fs the slow one. The weakest write is
-   therefore at fs_hot, not at sf_cold as the plan assumed. cell_write gives
-   a write ratio (access over pull-up current) of 2.12 at fs_hot, 2.02 at fs
-   and 1.62 V, and 5.95 at sf_cold, all above the rule of 1.3.
+   therefore at fs_hot, not at sf_cold as the plan assumed. With the
+   0.15 um pull-ups, cell_write gave a write ratio (access over pull-up
+   current) of 2.12 at fs_hot, 2.02 at fs and 1.62 V, and 5.95 at sf_cold.
+   With the 0.18 um pull-ups it gives 2.48 at fs_hot, against the rule of
+   1.3.
 
 Wire loads
    The estimated wire loads are plain capacitors to VSS in their own include
@@ -65,15 +67,52 @@ Design failures
 
 Sense amplifier leakage in standby
    The 16 amplifiers and the bias drew 1.9 uA in standby at ff_hot in
-   bias_wake, against the 2 uA limit for the whole macro. pfet_01v8 at
-   0.15 um leaks about 25 nA per um of width at ff, 1.98 V and 70 C, and the
-   output stage, the latch and the output driver each had such a PMOS off
-   across the supply. Every PMOS that is off in standby is now at least
+   bias_wake, against the 2 uA limit for the whole macro. The output stage,
+   the latch and the output driver each had a 0.15 um PMOS off across the
+   supply, and at ff, 1.98 V and 70 C such a device leaks 2 nA at 0.42 um
+   wide and 21 to 54 nA from 0.84 to 2 um wide (the kit bins its models by
+   width). At 0.18 um the same devices leak 0.3 to 1.2 nA. Every PMOS that is off in standby is now at least
    0.18 um long (the latch feedback 0.25 um) and the output driver is 1.5 um
    wide. bias_wake then gave 56.7 nA at ff_hot. In a one-column deck at
    ss_cold this costs 0.2 ns of the fast sense time (0.91 to 1.11 ns) and
    0.8 ns of the low-power one (7.57 to 8.37 ns), both inside the plan's
    sense budget.
+
+Standby current of the array and decoders
+   With the sense amplifiers mended, the standby bench still gave 3.35 uA
+   at ff_hot. Block decks held at the standby state (addresses 1111, enables
+   low, write data high, precharge off, BIAS_EN low) added up to the same
+   figure: 2.45 uA in the two decoders (wordline-driver pull-ups 2/0.15 at
+   54 nA each, predecoder and address inverters), 0.50 uA in the bitcell
+   pull-ups and 0.34 uA in the bitline data inverters. No node floated and
+   no switch was half on. Every PMOS in the decoder, bitcell and bitline
+   that rests off across the supply is now 0.18 um long, and the wordline
+   driver pull-up is 2.5 um wide to keep the drive of the 2 um device at
+   0.15 um. The longer bitcell pull-ups also raise the write ratio.
+
+Zero after a one lost in the latch
+   With the longer PMOS devices, rbl_margin at ss_cold latched a one for both
+   stored zeros, and func_walk at ss_cold took 14 to 16 ns for every output
+   that fell from one to zero. The latch took sense through a transmission
+   gate, so at the start of each window a stored one shared its charge with
+   sense and left both near 0.87 V. The replica sink that should pull sense
+   down starts from zero in every window, and its long devices (L = 2 um)
+   charged at 0.5 uA, so it could not pull sense down before the window
+   closed. A sink ratioed to the tail acts at once but put the trip point
+   15 to 27 mV off balance at nominal, which the offset row cannot afford.
+   The latch now takes sense through a clocked inverter, so sense sees two
+   small gates and the latch is driven from the rails, and the output driver
+   takes its gate from the latch node to keep the polarity. rbl_margin then
+   read every value right at tt, ss_cold and ff_hot, and the slowest output
+   of func_walk at ss_cold came in 9.30 ns after the clock edge.
+
+Output glitch within the window
+   Sense rests low between windows, so a transparent latch drives Q low at
+   the start of every read and Q rises again for a stored one. A bit that
+   reads one twice in a row therefore dips for about 0.6 ns. The read
+   checker first timed only the bits whose value changed, and so missed the
+   return of such a bit. It now takes the last crossing of the threshold in
+   each read, for every bit.
 
 Kickback hidden by an edge measure
    rbl_margin first read the bitline at the sense-enable edge and gave
@@ -113,3 +152,52 @@ Comparison in an ngspice control block
 Reserved word
    A signal named ``within`` failed to parse, because it is a SystemVerilog
    keyword. It was renamed.
+
+Simulation time
+---------------
+
+The whole-macro benches are the long runs. Their netlist has 20,585
+equations, and ngspice holds about 3 GB for each run, most of it the kit's
+models, so ``make test`` runs ``signoff run`` with six jobs on the 24 GB
+machine. The first whole netlist was timed at tt on func_fast, then a plain
+copy of its run was cut to the first 1.75 us (reset, wake-up and ten writes)
+to compare settings. CPU times are user times of one ngspice thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15
+
+   * - Settings, first 1.75 us of func_fast at tt
+     - Iterations
+     - CPU time
+   * - Sparse 1.3, trtol 1 (set by ngspice for A devices), ``tran 1n`` with 2 ns maximum step
+     - 12,443
+     - 406 s
+   * - Sparse 1.3, trtol 7 (``xtrtol``), ``tran 20n``
+     - 7,300
+     - 225 s
+   * - KLU, trtol 7, ``tran 20n``
+     - 7,076
+     - 105 s
+   * - KLU, device bypass, trtol 7, ``tran 20n``
+     - 6,978
+     - 79 s
+   * - As above with Gear integration
+     - 8,301
+     - 83 s
+
+The last of these settings is in ``[spice]`` of the configuration and in the
+generated decks. With it the first whole func_fast (checkerboard, inverse,
+walking bit, standby and the first-RDY read, 10.06 us) took 748 s at tt,
+against the plan's 8 minutes. The walking bit and the standby read were moved
+into func_walk, which runs at tt and ss_cold only, and func_fast kept the
+checkerboard, its inverse and the shared cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 20
+
+   * - Bench at tt (schematic)
+     - Simulated
+     - CPU time
+TIMES

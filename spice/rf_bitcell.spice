@@ -1,9 +1,11 @@
 .subckt rf_bitcell WBL WBLB WWL RBL RWL VDD VSS
 
 * storage
-xm1 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pull-up so the access device wins a write
+* The pull-ups are 0.18 um long because a 0.42/0.15 pfet that is off leaks 2 nA at ff_hot, 0.5 uA
+* over the array.
+xm1 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pull-up so the access device wins a write, 0.18 um for standby leakage
 xm2 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, no read current passes through it
-xm3 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pull-up so the access device wins a write
+xm3 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xm1
 xm4 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, no read current passes through it
 
 * write access
