@@ -201,3 +201,31 @@ checkerboard, its inverse and the shared cycle.
      - Simulated
      - CPU time
 TIMES
+
+Crossing runs
+-------------
+
+Each block's shortest bench was run once outside CI at the two crossings
+that the ranges allow, slow and cold (ss_cold, 1.62 V and 0 C) and fast and
+hot at the low supply (ff_hot with ``--at vdd=1.62``), on the final
+schematics. Every block worked at both, so no row was added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Bench (block)
+     - ss_cold
+     - ff_hot at 1.62 V
+   * - cell_write (bitcell, bitline)
+     - write 0.284 ns, write ratio 4.33, read current 64.6 uA, no write error
+     - write 0.192 ns, write ratio 3.44, read current 101.1 uA, no write error
+   * - rbl_margin (column, decoder)
+     - 92.9 mV, no read error
+     - 91.8 mV, no read error
+   * - sa_dc (sense)
+     - headroom 124.0 mV, gain 15.1 dB fast and 16.7 dB low-power
+     - headroom 306.6 mV, gain 12.4 dB fast and 13.5 dB low-power
+   * - bias_wake (bias)
+     - wake-up 896.5 ns, 0.48 nA in standby
+     - wake-up 644.8 ns, 37.0 nA in standby
