@@ -25,8 +25,8 @@ cases R10 to R13. Runs named here are rows and benches of
      - The precharge release and the read wordline enable come from the
        falling edge half a tick after the address is registered.
      - func_fast and func_lp at every corner (checkerboard read in row order),
-       rbl_margin through rf_decoder in the sequencer's order, seq_cosim order
-       check.
+       rbl_margin through rf_decoder in the sequencer's order, seq_order
+       (seq_cosim).
    * - R2
      - After a read that discharges the bitline, the amplifier output rests
        near 0.8 to 1.3 V and the output inverter conducts 1 to 25 uA a column.
@@ -61,21 +61,22 @@ cases R10 to R13. Runs named here are rows and benches of
      - minor
      - Access over pull-up current at sf_cold at least 1.3, minimum pull-up,
        minimum-length access device.
-     - func_fast and func_lp at sf_cold, cell_write at sf_cold (outside CI
-       rows, figure write_ratio).
+     - write_ratio and read_current (cell_write) at every corner, func_fast
+       and func_lp at both skew corners. In this PDK the weak write is at
+       fs_hot, where the ratio is 2.48.
    * - R7
      - The write driver started on the edge that closes the latch, so WBL
        coupling could disturb a late latch.
      - minor
      - The write phase starts half a tick after the latch closes.
      - The simultaneous write and read cycle of func_fast at ss_cold,
-       seq_cosim order check.
+       seq_order (seq_cosim).
    * - R8
      - SLEEP and a request on the same idle edge removed the bias during the
        read.
      - minor
      - The request wins, and BIAS_EN stays high until a started access ends.
-     - seq_cosim (sleep with a request on the same edge).
+     - seq_order (seq_cosim, sleep with a request on the same edge).
    * - R9
      - CI time was underestimated for the function benches.
      - minor
@@ -97,8 +98,8 @@ cases R10 to R13. Runs named here are rows and benches of
        against a bias wake-up of 896 ns at ss_cold. A low-power read,
        standby with CLK and IREF stopped, and a fast read on the first RDY
        end the walking-bit bench.
-     - func_walk at tt and ss_cold (the first-RDY read), bias_wake at
-       ss_cold (wake_ns).
+     - func_walk at tt and ss_cold (the first-RDY read), wake_count
+       (bias_wake) at every corner, 896 ns at ss_cold.
    * - R12
      - The access figure left out the sequencer's clock tree, clock gate and
        flip-flop delay.
@@ -113,4 +114,5 @@ cases R10 to R13. Runs named here are rows and benches of
      - serious
      - A registered ASLEEP output rises once BIAS_EN is low and every standby
        level is in place. CLK and IREF may stop only while it is high.
-     - seq_cosim, standby (the bench stops CLK and IREF after ASLEEP).
+     - seq_order (seq_cosim), standby (the bench stops CLK and IREF after
+       ASLEEP).

@@ -1,0 +1,109 @@
+kiedualport
+===========
+
+kiedualport is a 16-word by 16-bit register file for a low-power SKY130
+microcontroller. It has one write port and one read port that work in the same
+cycle, a fast read mode for active code and a low-power read mode for polling
+loops, and a standby state in which the clock and the bias current stop and
+every bit is held. It runs from 1.62 V to 1.98 V over 0 C to 70 C, and is built
+from nfet_01v8 and pfet_01v8 of the SKY130 PDK.
+
+Each of the 16 rows is a word of 8T cells. Every column has its own read
+bitline, precharged to VDD, and its own sense amplifier, which compares the
+bitline with the reference VREF a little below VDD. The amplifier is a
+five-transistor stage with its tail current set by IREF through a wide-swing
+cascode mirror, at 16 IREF in fast mode and 2 IREF in low-power mode, and it
+draws current only during its sense window. A SystemVerilog sequencer, clocked
+on both edges of CLK, registers the requests and times precharge, wordlines,
+write drivers and sense windows in half ticks.
+
+Block diagram
+-------------
+
+```
+ CLK RST_N MODE SLEEP RE WE RA[3:0] WA[3:0] D[15:0]              IREF        VREF
+  |                                                                |           |
+  v                                                                v           |
+ +---------------------------------+  BIAS_EN   +-----------------------+      |
+ | rf_sequencer                    |----------->| rf_bias               |      |
+ | input registers, tick counter,  |            | cascode mirror,       |      |
+ | half-tick tables, clock gating  |            | shut-off in standby   |      |
+ +---------------------------------+            +-----------------------+      |
+   | RAQ    | WAQ     | WD, PRE_N, WDE,                     | VBN, VCN         |
+   |        |         | SAE_F, SAE_L, SAL                   |                  |
+   v        v         v                                     v                  v
+ +-------+ +-------+ +-----------------------------------------------------------+
+ |rf_dec.| |rf_dec.| | 16 x rf_column                                            |
+ | read  | | write | |   16 x rf_bitcell (8T)                                    |
+ +-------+ +-------+ |   rf_bitline: RBL precharge, differential write driver    |
+   | RWL     | WWL   |   rf_sense: dual tail, NMOS pair, PMOS mirror, latch      |
+   +---------+------>+-----------------------------------------------------------+
+                                           |
+ RDY ASLEEP <- rf_sequencer                v Q[15:0]
+```
+
+Results
+-------
+
+Every figure below comes from the schematic (transistor netlists with junction
+areas and estimated wire loads), because no block is drawn yet. Each names the
+bench of ``signoff/kiedualport.toml`` that made it and the corner it ran at.
+The complete table, with every corner, is written by ``signoff run`` to
+``build/signoff/kiedualport/spec/table.md``.
+
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+RESULTS
+
+Rows still open are listed, with their best figures, in ``signoff/pending``.
+
+Pins
+----
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V |
+| CLK | input | Sequencer clock, both edges used. 160 MHz in fast mode (8 ticks an access), 16 MHz in low-power mode (16 ticks an access) |
+| RST_N | input | Asynchronous reset, active low |
+| MODE | input | 1 selects fast mode, 0 low-power mode, sampled with each request |
+| SLEEP | input | Standby request, taken at an idle edge that carries no request |
+| RE, RA[3:0] | input | Read request and address |
+| WE, WA[3:0], D[15:0] | input | Write request, address and data |
+| Q[15:0] | output | Read data, latched. Q may move during a read's sense window and is valid from the access time until the next read's window |
+| RDY | output | High when idle and awake. Requests are taken only while RDY is high |
+| ASLEEP | output | High once standby has been taken and every standby level is in place. CLK and IREF may be stopped only while ASLEEP is high |
+| IREF | input | Bias current, 1 uA into the pin (+-20 % over the corners) |
+| VREF | input | Read reference, VDD - 200 mV |
+
+After reset and after standby the sequencer holds RDY low for 192 ticks of CLK
+while the bias settles. The count is the same in both modes and is sized for
+160 MHz, so in low-power mode the wake-up lasts 12 us.
+
+Getting started
+---------------
+
+The tools are ngspice 45 with Verilator and d_cosim, Python 3 with pytest, and
+``signoff``, the project's sign-off command, which must be installed on the
+PATH. ``signoff`` judges every row of the specification at every corner, and
+its last line is the verdict: only ``SIGNOFF PASS`` is signed off.
+
+Run the main job, the function benches of the whole macro at the typical
+corner:
+
+    make && signoff sim signoff/kiedualport.toml func_fast func_lp --corner tt
+
+Pass the tests (the project's own tests, then ``signoff run`` on every row and
+corner):
+
+    make test
+
+``.ci/run`` installs what it needs, builds from source, runs ``make test`` and
+prints ``signoff/pending``.
+
+Documents
+---------
+
+- doc/design_review.rst: the review of the plan, with the run that covers each
+  finding.
+- doc/design_notes.rst: departures from the plan, design failures with their
+  causes and fixes, and simulation times.
