@@ -110,6 +110,24 @@ def test_request_while_not_ready_is_reported():
     assert any("RDY was low" in miss for miss in result["misses"])
 
 
+def test_clock_stop_needs_asleep():
+    data = waveform([], 300e-9)
+    data["v(asleep)"] = [VDD if now >= 150e-9 else 0.0 for now in data["time"]]
+    schedule = plan([(100e-9, 0, 0)])
+    schedule["clock_stops"] = [200e-9]
+    assert rfcheck.score(data, schedule, VDD)["misses"] == []
+    schedule["clock_stops"] = [120e-9]
+    assert any("ASLEEP was low" in miss for miss in rfcheck.score(data, schedule, VDD)["misses"])
+
+
+def test_clock_stop_without_asleep_vector_fails():
+    data = waveform([], 300e-9)
+    schedule = plan([(100e-9, 0, 0)])
+    schedule["clock_stops"] = [200e-9]
+    with pytest.raises(rfcheck.CheckError):
+        rfcheck.score(data, schedule, VDD)
+
+
 def test_missing_vector_fails():
     data = waveform([], 300e-9)
     del data["v(q7)"]

@@ -127,31 +127,17 @@ class Timeline:
         return self.now + 20e-9
 
 
-def pwl(history, stop):
+def pwl(history, stop, high="{vdd}", edge=EDGE):
     points = []
     for time, value in history:
-        level = "{vdd}" if value else "0"
+        level = high if value else "0"
         if not points:
             points.append(f"0 {level}")
             continue
-        before = "0" if value else "{vdd}"
+        before = "0" if value else high
         points.append(f"{time:.6e} {before}")
-        points.append(f"{time + EDGE:.6e} {level}")
-    points.append(f"{stop:.6e} {'{vdd}' if history[-1][1] else '0'}")
-    return points
-
-
-def iref_pwl(history, stop):
-    points = []
-    for time, value in history:
-        level = "{iref}" if value else "0"
-        if not points:
-            points.append(f"0 {level}")
-            continue
-        before = "0" if value else "{iref}"
-        points.append(f"{time:.6e} {before}")
-        points.append(f"{time + 20e-9:.6e} {level}")
-    points.append(f"{stop:.6e} {'{iref}' if history[-1][1] else '0'}")
+        points.append(f"{time + edge:.6e} {level}")
+    points.append(f"{stop:.6e} {high if history[-1][1] else '0'}")
     return points
 
 
@@ -183,7 +169,7 @@ def deck(name, title, timeline, saves, measures):
               "cref VREF 0 2p", ""]
 
     lines += ["* bias current, removed while the macro is asleep",
-              *wrap(["iiref IREF_SUPPLY IREF pwl("] + iref_pwl(timeline.iref, stop) + [")"]),
+              *wrap(["iiref IREF_SUPPLY IREF pwl("] + pwl(timeline.iref, stop, high="{iref}", edge=20e-9) + [")"]),
               "riref IREF_SUPPLY IREF 100meg", ""]
 
     lines.append("* pins through the source impedance")

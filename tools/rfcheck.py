@@ -5,7 +5,9 @@ Usage: rfcheck.py BENCH [DATA SCHEDULE VDD]
 
 With only BENCH, the data is $SIGNOFF_DIR/BENCH.data, the schedule
 bench/BENCH.schedule.json and the supply $SIGNOFF_VDD. Prints bit_errors,
-bits_read and, where the schedule times reads, access_ns.
+bits_read and, where the schedule times reads, access_ns. A request made
+while RDY is low and a clock stop while ASLEEP is low each count as an
+error.
 """
 
 import json
@@ -110,6 +112,13 @@ def score(data, schedule, vdd):
         if value_at(time, ready, edge - period - period / 4) > threshold:
             raise CheckError(f"RDY already high one tick before the first-RDY request at {edge:.4e} s")
 
+    # CLK and IREF may stop only once the macro has acknowledged standby
+    if schedule.get("clock_stops"):
+        asleep = column(data, "ASLEEP")
+        for stop in schedule["clock_stops"]:
+            if value_at(time, asleep, stop) < threshold:
+                result["misses"].append(f"clock stopped at {stop:.4e} s while ASLEEP was low")
+
     outputs = [column(data, f"Q{bit}") for bit in range(BITS)]
     for read in schedule["reads"]:
         edge, period, ticks = read["edge"], read["period"], read["ticks"]
@@ -161,7 +170,7 @@ def main(argv):
 
     for miss in result["misses"]:
         print(f"miss: {miss}")
-    errors = result["bit_errors"] + sum(1 for miss in result["misses"] if miss.startswith("request"))
+    errors = result["bit_errors"] + sum(1 for miss in result["misses"] if not miss.startswith("word"))
     print(f"bit_errors = {errors}")
     print(f"bits_read = {result['bits_read']}")
     if any(read["timed"] for read in schedule["reads"]):
