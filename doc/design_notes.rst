@@ -38,7 +38,9 @@ Wake-up count
    The sequencer counts one fixed number of CLK ticks (WAKE_TICKS) after
    reset and after standby, whatever the mode, so the count is sized in
    fast-mode ticks from the bias wake-up time at ss_cold. In low-power mode the
-   same count lasts ten times longer, which costs only wake-up time.
+   same count lasts ten times longer, which costs only wake-up time. The
+   count is 192 ticks (1.2 us at 160 MHz), and bias_wake gives a wake-up of
+   896 ns at ss_cold and 631 ns at ff_hot.
 
 ASLEEP
    The plan lets CLK and IREF stop once SLEEP has been taken, but a request on
@@ -200,7 +202,47 @@ checkerboard, its inverse and the shared cycle.
    * - Bench at tt (schematic)
      - Simulated
      - CPU time
-TIMES
+   * - func_fast (checkerboard, inverse, shared cycle)
+     - 4.46 us
+     - 471 s
+   * - func_lp (the same at 1 MHz)
+     - 76.5 us
+     - 648 s
+   * - func_walk (walking bit, standby, first-RDY read)
+     - 6.86 us
+     - 266 s
+   * - standby (at ff_hot, where its row runs)
+     - 7.39 us
+     - 303 s
+   * - lp_power
+     - 22.5 us
+     - 121 s
+   * - rbl_margin (one column)
+     - 2.1 us
+     - 31 s
+   * - sa_offset (40 samples)
+     - DC sweeps
+     - 167 s
+   * - bias_wake
+     - 12 us
+     - 19 s
+   * - cell_write
+     - 150 ns
+     - 13 s
+   * - sa_dc
+     - DC, AC and 20 ns
+     - 10 s
+   * - seq_cosim
+     - sequencer with its output cells
+     - 9 s
+
+The times are user times of ``signoff sim`` on one bench and corner, so they
+include the command's own start-up of a few seconds. Some were taken before
+the last sizing changes of the sense amplifier and the decoders, which left
+the size of the netlist unchanged. ``.ci/run`` on a clean clone at
+commit a3922e3 took 1,337 s of wall time on 8 cores (22 minutes, 1,323 s of
+them in ``signoff run`` with six simulations at a time), against the plan's
+30 minutes.
 
 Crossing runs
 -------------

@@ -46,16 +46,37 @@ Results
 -------
 
 Every figure below comes from the schematic (transistor netlists with junction
-areas and estimated wire loads), because no block is drawn yet. Each names the
-bench of ``signoff/kiedualport.toml`` that made it and the corner it ran at.
-The complete table, with every corner, is written by ``signoff run`` to
-``build/signoff/kiedualport/spec/table.md``.
+areas and estimated wire loads), because no block is drawn yet. They were made
+by ``signoff run`` in ``.ci/run`` on a clean clone at commit a3922e3, which
+ended SIGNOFF OPEN, and each names the bench of ``signoff/kiedualport.toml``
+that made it and its worst corner. The complete table, with every corner, is
+written to ``build/signoff/kiedualport/spec/table.md``. The last four rows are
+the project's own rules, and the two stretch rows gate nothing.
 
-| Figure | Limit | Result | Run |
+| Figure | Limit | Worst result | Bench |
 |---|---|---|---|
-RESULTS
+| Fast-mode pattern at 20 MHz, bits read wrong | 0 | 0 at all 5 corners | func_fast |
+| Low-power pattern at 1 MHz, bits read wrong | 0 | 0 at all 5 corners | func_lp |
+| Bits compared, fast-mode pattern | at least 528 | 528 at all 5 corners | func_fast |
+| Fast read access, clock edge to valid output | at most 12 ns | 9.252 ns at ss_cold | func_fast |
+| Low-power read access, clock edge to valid output | at most 80 ns | 71.69 ns at ss_cold | func_lp |
+| Read bitline from the reference, worse stored value | at least 60 mV | 80.05 mV at sf_cold | rbl_margin |
+| Sense offset, mean +- 3 sigma, fast tail | within +-45 mV | -33.17 mV at tt (mean - 3 sigma, 40 samples) | sa_offset |
+| Sense offset, mean +- 3 sigma, low-power tail | within +-45 mV | -32.21 mV at tt (mean - 3 sigma, 40 samples) | sa_offset |
+| VDD - abs(VGS3) + VT1 above the precharge level | at least 0 mV | 124 mV at ss_cold | sa_dc |
+| Standby current, clocks and IREF stopped | at most 2 uA | 0.2066 uA at ff_hot | standby |
+| Bits wrong after standby | 0 | 0 at ff_hot | standby |
+| Average power, low-power mode, read and write at 1 MHz | at most 15 uW | 12.13 uW at tt | lp_power |
+| Standby current, stretch | at most 0.7 uA | 0.2066 uA at ff_hot | standby |
+| Low-power read energy per word, stretch | at most 3 pJ | 2.602 pJ at tt | lp_power |
+| Walking bit and first read after standby, bits wrong | 0 | 0 at tt and ss_cold | func_walk |
+| Bitcell write ratio | at least 1.3 | 2.476 at fs_hot | cell_write |
+| Bias wake-up from standby | at most 1200 ns | 896.5 ns at ss_cold | bias_wake |
+| Sequencer lines out of order in co-simulation | 0 | 0 at tt | seq_cosim |
 
-Rows still open are listed, with their best figures, in ``signoff/pending``.
+The rows that wait for the behavioural model and for the sequencer's bench,
+reset test and flow are listed in ``signoff/pending``, with the parts not built
+yet.
 
 Pins
 ----
