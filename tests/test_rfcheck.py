@@ -108,6 +108,7 @@ def test_request_while_not_ready_is_reported():
     data["v(rdy)"] = [0.0] * len(data["time"])
     result = rfcheck.score(data, plan([(100e-9, 0, 0)]), VDD)
     assert any("RDY was low" in miss for miss in result["misses"])
+    assert result["protocol_errors"] == 1
 
 
 def test_clock_stop_needs_asleep():
@@ -117,7 +118,9 @@ def test_clock_stop_needs_asleep():
     schedule["clock_stops"] = [200e-9]
     assert rfcheck.score(data, schedule, VDD)["misses"] == []
     schedule["clock_stops"] = [120e-9]
-    assert any("ASLEEP was low" in miss for miss in rfcheck.score(data, schedule, VDD)["misses"])
+    result = rfcheck.score(data, schedule, VDD)
+    assert any("ASLEEP was low" in miss for miss in result["misses"])
+    assert result["protocol_errors"] == 1
 
 
 def test_clock_stop_without_asleep_vector_fails():

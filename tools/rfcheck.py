@@ -96,14 +96,15 @@ def last_crossing(time, values, level, start, end):
 def score(data, schedule, vdd):
     time = data["time"]
     threshold = vdd / 2
-    result = {"bit_errors": 0, "bits_read": 0, "misses": []}
+    result = {"bit_errors": 0, "protocol_errors": 0, "bits_read": 0, "misses": []}
     access = None
 
     ready = column(data, "RDY")
     for edge in schedule["requests"]:
         period = next((read["period"] for read in schedule["reads"] if read["edge"] == edge), None)
-        look = edge - (period or 0) / 4 if period else edge
+        look = edge - period / 4 if period else edge
         if value_at(time, ready, look) < threshold:
+            result["protocol_errors"] += 1
             result["misses"].append(f"request at {edge:.4e} s made while RDY was low")
     for case in schedule["first_ready"]:
         edge, period = case["edge"], case["period"]
@@ -117,6 +118,7 @@ def score(data, schedule, vdd):
         asleep = column(data, "ASLEEP")
         for stop in schedule["clock_stops"]:
             if value_at(time, asleep, stop) < threshold:
+                result["protocol_errors"] += 1
                 result["misses"].append(f"clock stopped at {stop:.4e} s while ASLEEP was low")
 
     outputs = [column(data, f"Q{bit}") for bit in range(BITS)]
@@ -170,8 +172,7 @@ def main(argv):
 
     for miss in result["misses"]:
         print(f"miss: {miss}")
-    errors = result["bit_errors"] + sum(1 for miss in result["misses"] if not miss.startswith("word"))
-    print(f"bit_errors = {errors}")
+    print(f"bit_errors = {result['bit_errors'] + result['protocol_errors']}")
     print(f"bits_read = {result['bits_read']}")
     if any(read["timed"] for read in schedule["reads"]):
         if result["access_ns"] is None:
