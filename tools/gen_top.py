@@ -5,10 +5,10 @@ Writes spice/kiedualport.spice and spice/wire_loads.spice. Both outputs are
 regular netlists and are committed beside this script.
 """
 
-import pathlib
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+from generated import write_or_check
+
 WORDS = 16
 BITS = 16
 
@@ -125,20 +125,8 @@ def top():
 
 
 def main():
-    spice = ROOT / "spice"
-    targets = {spice / "kiedualport.spice": top(), spice / "wire_loads.spice": wire_loads()}
-    check = "--check" in sys.argv[1:]
-    stale = []
-    for path, text in targets.items():
-        if check:
-            if not path.exists() or path.read_text() != text:
-                stale.append(path.name)
-        else:
-            path.write_text(text)
-    if stale:
-        print("out of date: " + ", ".join(stale), file=sys.stderr)
-        return 1
-    return 0
+    return write_or_check({"spice/kiedualport.spice": top(), "spice/wire_loads.spice": wire_loads()},
+                          sys.argv)
 
 
 if __name__ == "__main__":

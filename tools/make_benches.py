@@ -11,6 +11,8 @@ import pathlib
 import re
 import sys
 
+from generated import write_or_check
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BITS = 16
 WORDS = 16
@@ -101,8 +103,8 @@ class Timeline:
     def idle(self, timing, count):
         self.cycles(timing["period"], count)
 
-    def sleep(self, timing, standby, wake, measure=None):
-        """Enter standby at an idle edge, stop the clock and IREF, and wake up."""
+    def sleep(self, timing, standby, measure=None):
+        """Enter standby at an idle edge, stop the clock and IREF, and restore IREF."""
         period = timing["period"]
         self.set(self.now - period / 2, SLEEP=1)
         self.cycles(period, 6)
@@ -114,14 +116,10 @@ class Timeline:
         self.now = stop + standby
         self.iref.append((self.now, 1))
         self.now += 200e-9
-        return self.now
 
     def resume(self, timing):
-        """Restart the clock with SLEEP already low; returns the first rising edge."""
-        period = timing["period"]
-        self.set(self.now - period, SLEEP=0)
-        resumed = self.now
-        return resumed
+        """Lower SLEEP one period before the clock restarts."""
+        self.set(self.now - timing["period"], SLEEP=0)
 
     def stop_time(self):
         return self.now + 20e-9
@@ -249,7 +247,7 @@ def walk_bench():
     timeline.idle(FAST, 4)
     timeline.idle(LOW_POWER, 2)
     timeline.access(LOW_POWER, read=3, expect=1 << 3, timed=False)
-    timeline.sleep(LOW_POWER, standby=1.0e-6, wake=wake)
+    timeline.sleep(LOW_POWER, standby=1.0e-6)
     timeline.resume(FAST)
     timeline.cycles(FAST["period"], wake + 1)
     timeline.access(FAST, read=5, expect=1 << 5, first_ready=True)
@@ -268,7 +266,7 @@ def standby_bench():
     # last read discharges every RBL
     timeline.access(FAST, read=WORDS - 1, expect=0xFFFF, timed=False)
     timeline.idle(FAST, 2)
-    timeline.sleep(FAST, standby=3.0e-6, wake=wake, measure="standby")
+    timeline.sleep(FAST, standby=3.0e-6, measure="standby")
     timeline.resume(FAST)
     timeline.cycles(FAST["period"], wake + 4)
     for address in range(WORDS):
@@ -367,19 +365,7 @@ def outputs():
 
 
 def main():
-    check = "--check" in sys.argv[1:]
-    stale = []
-    for relative, text in outputs().items():
-        path = ROOT / relative
-        if check:
-            if not path.exists() or path.read_text() != text:
-                stale.append(relative)
-        else:
-            path.write_text(text)
-    if stale:
-        print("out of date: " + ", ".join(stale), file=sys.stderr)
-        return 1
-    return 0
+    return write_or_check(outputs(), sys.argv)
 
 
 if __name__ == "__main__":
