@@ -6,11 +6,16 @@ EXTRACTED := build/extracted
 REDUCED_COLUMN := $(EXTRACTED)/rf_column_reduced.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test clean plots
+.PHONY: all netlists test clean plots lp-power-mapped datasheet-runs
 
-all: $(COSIM_LIB) $(SEQ_STIMULUS) layout $(REDUCED_COLUMN)
+.DEFAULT_GOAL := all
 
 include layout/Makefile.inc
+include bench/seq_logic.mk
+include model/Makefile.inc
+include flow/Makefile.inc
+
+all: $(COSIM_LIB) $(SEQ_STIMULUS) layout $(REDUCED_COLUMN) $(SEQ_LOGIC_SPICE)
 
 # The whole-macro benches simulate the extracted column with its fingers merged, which takes
 # 1.3 times the schematic's time against 1.8 times for the netlist as extracted.
@@ -53,9 +58,40 @@ test: all
 	python3 -m pytest -q --junitxml=build/pytest.xml tests
 	status=0; for config in $(CONFIGS); do signoff run $$config -j 6 || status=1; done; exit $$status
 
-clean:
-	rm -rf $(COSIM_DIR) $(COSIM_LIB) $(LAYOUT_BUILD) $(EXTRACTED)
+# Records too long for CI, each a signoff sim run of a bench that the configuration does not hold,
+# from a copy of the configuration with the bench added. The whole-macro power run with the
+# sequencer as its synthesised kit cells takes hours against 6.5 minutes with the co-simulation.
+RECORDS := build/records
 
-# layout picture for the documents, committed
+lp-power-mapped: all
+	mkdir -p $(RECORDS)
+	cp signoff/kiedualport.toml $(RECORDS)/lp_power_mapped.toml
+	printf '\n[[bench]]\nname = "lp_power_mapped"\ndeck = "bench/lp_power_mapped.sp"\npost = "python3 tools/rfcheck.py lp_power_mapped"\nminutes = 240\n' \
+		>>$(RECORDS)/lp_power_mapped.toml
+	signoff sim $(RECORDS)/lp_power_mapped.toml lp_power_mapped --corner tt --out $(RECORDS)/lp_power_mapped \
+		| tee $(RECORDS)/lp_power_mapped.log
+
+clean:
+	rm -rf $(COSIM_DIR) $(COSIM_LIB) $(LAYOUT_BUILD) $(EXTRACTED) $(SEQ_FLOW_BUILD)
+
+# Runs behind the datasheet's curves, then the curves themselves, committed. The plots need
+# matplotlib.
+DATASHEET := build/datasheet
+CORNERS := tt ss_cold sf_cold ff_hot fs_hot
+
+datasheet-runs: all
+	rm -rf $(DATASHEET)
+	mkdir -p $(DATASHEET)
+	for corner in $(CORNERS); do \
+		signoff sim signoff/kiedualport.toml model --corner $$corner --out $(DATASHEET)/model_$$corner \
+			>$(DATASHEET)/model_$$corner.log 2>&1 || exit 1; \
+	done
+	signoff sim signoff/kiedualport.toml sa_offset --corner tt --samples 40 -j 2 \
+		--out $(DATASHEET)/offset_tt >$(DATASHEET)/offset_tt.log 2>&1
+
 plots: $(LAYOUT_BUILD)/rf_column.gds
 	$(or $(PYTHON_EXE),python3) tools/plot_layout.py $< rf_column doc/rf_column.png
+	python3 tools/plot_datasheet.py reads $(DATASHEET)/model_tt/spec/model/tt doc/read_waveforms.png
+	python3 tools/plot_datasheet.py access $(DATASHEET) doc/access_corners.png
+	python3 tools/plot_datasheet.py offset $(DATASHEET)/offset_tt/spec/sa_offset doc/offset_histogram.png
+	python3 tools/plot_datasheet.py standby $(MODEL_RECORDS)/model_records.csv doc/standby_temperature.png

@@ -129,6 +129,38 @@ spice/rf_column.spice. Two columns placed side by side were also checked in
 Magic's full rules (a scratch script, not kept), with no error. The KLayout
 deck was not run on the pair.
 
+Early RDY
+   The plan takes the next request at half tick 16 (fast) or 32 (low
+   power). The sequencer raises RDY when the write driver turns off, at half
+   tick 12 or 8, and takes a request at the next rising edge, so its tick
+   counter and clock gates stop four half ticks (fast) or 24 half ticks
+   (low power) earlier. Back-to-back reads then keep the precharge on for 9
+   half ticks (28 ns) in fast mode and 7 half ticks (219 ns) in low-power
+   mode, against the 11 and 29 of the plan. seq_bench checks the schedule
+   of every line at that spacing in Icarus, but every transistor-level
+   bench spaces its requests by 8 and 16 ticks, and the datasheet gives
+   its figures at that spacing.
+
+Wake-up clock of the low-power benches
+   func_lp and lp_power run the reset and the 192-tick wake-up count at
+   160 MHz and change to 16 MHz, with MODE, two ticks before the first
+   request. At 16 MHz the count alone took 12 us of simulated time, about
+   40 s of CPU time at tt for each run. The change to 16 MHz while idle is
+   the one that the pins allow in use.
+
+Sequencer in the power bench
+   The plan holds the sequencer's power beside lp_power with a goal, and a
+   later reading of the plan asked for lp_power with the sequencer as its
+   synthesised kit cells (the netlist of the flow's synthesis typed out by
+   tools/mapped_to_spice.py, 177 cells and 2,511 transistors). That run had
+   not finished after 30 minutes of CPU time at tt, against 6.5 minutes
+   with the co-simulation, because every edge of CLK moves about 2,500 more
+   devices through the kit's models. lp_power in CI keeps the
+   co-simulation, and the goal lp_power_with_sequencer_uw adds the
+   sequencer's power from the flow (a gate-level run of the routed netlist
+   at the low-power activity, typical Liberty). The run with the mapped
+   sequencer is the record ``make lp-power-mapped``.
+
 Design failures
 ---------------
 
@@ -357,6 +389,46 @@ Fast access at sf_cold on the extracted column
    signoff/pending with its best figure. A shorter sense amplifier layout,
    with shorter routes on the amplifier's nodes, and a cascode bias that
    tracks the process less are the next steps.
+
+Sequencer power at the low-power activity
+   The plan estimated about 5 uW for the gated sequencer at 16 MHz with an
+   access every 16 ticks. The routed sequencer takes 16.3 uW at the typical
+   Liberty (seq_flow, gate-level run of 16 alternating reads and writes
+   after the wake-up count): 5.9 uW in the clock network, 6.2 uW in the
+   flip-flops and 4.2 uW in the other cells. Every one of the five clock
+   gates sees CLK at each tick (2.4 uW together), the tree behind the run
+   gate and its 20 flip-flops run from the request to the end of the write
+   (four ticks an access in low-power mode), and the flow added 66 hold buffers on the inputs,
+   whose least input delay is taken as zero. With the 12.3 uW of the
+   transistor blocks, the macro takes about 28.6 uW against the 15 uW
+   limit, so the goal lp_power_with_sequencer_uw is missed and stands in
+   signoff/pending. A first flow run built a clock tree ahead of the gates,
+   which ran at every tick and took 10 of 25 uW; the tree is now built only
+   behind the gates. Meeting the limit needs a sequencer whose clock is
+   stopped between accesses, for example one clock gate for the whole
+   design opened by the request pins, a shorter low-power tick table, or a
+   request protocol in which the microcontroller supplies CLK only around
+   an access. None of these is done.
+
+Routed sequencer delay
+   The co-simulation carried the Liberty estimate of the sequencer's clock
+   to line delay, 1.5 ns from a flip-flop and 1.8 ns through the xor. The
+   routed sequencer gives 2.10 ns and 2.65 ns at ss_n40C_1v60 (seq_flow),
+   because the clock gate drives a tree of clkbuf_8 and each line leaves
+   through a rebuffered route to its output pin. The delay elements of
+   spice/rf_sequencer.spice now carry the routed figures, at every corner,
+   and every access time grew by about 0.85 ns. The fast access, already
+   missed at sf_cold, is now missed at ss_cold as well.
+
+Sequencer leakage in the Liberty
+   The flow reports 4.08 nW of leakage for the sequencer at ff_n40C_1v95
+   and 4,150 nW at ff_100C_1v95. The kit has no fast table between, so the
+   library leakage at 70 C is known only to lie between the two. The
+   synthesised cells simulated as transistors in reset at ff_hot
+   (1.98 V, 70 C, seq_standby) draw 0.0149 uA, far below the hot table.
+   The goal standby_with_sequencer_ua adds that transistor figure to the
+   standby row, and the hot library figure is printed beside it
+   (seq_leakage).
 
 Layout failures
 ---------------

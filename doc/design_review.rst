@@ -49,9 +49,13 @@ R14 to R23. Runs named here are rows and benches of
      - Ungated sequencer flip-flops take about 40 uW at 16 MHz, against the
        15 uW limit, and d_cosim hides it.
      - serious
-     - The sequencer gates its clock with sky130_fd_sc_hd__dlclkp.
-     - The flow bench, which will print the sequencer's power at the
-       low-power activity. Not built yet, listed in signoff/pending.
+     - The sequencer gates its clock with sky130_fd_sc_hd__dlclkp. The
+       routed sequencer still takes 16.3 uW, so the fix is not enough (design
+       notes, Sequencer power at the low-power activity).
+     - seq_power (seq_flow, gate-level run of the routed netlist at the
+       low-power activity), the goal lp_power_with_sequencer_uw (missed,
+       listed in signoff/pending), and the record ``make lp-power-mapped``
+       with the sequencer as its synthesised kit cells.
    * - R5
      - The low-power access budget used 1 IREF at ss_cold and left out the
        tail node fall and the slow inverter ramp.
@@ -110,10 +114,13 @@ R14 to R23. Runs named here are rows and benches of
      - The access figure left out the sequencer's clock tree, clock gate and
        flip-flop delay.
      - serious
-     - The co-simulation adds the Liberty estimate of that delay at the slow
-       corner as an explicit output delay of every sequencer output.
-     - access_fast and access_lp (func_fast, func_lp). The routed delay
-       replaces the estimate with the flow, listed in signoff/pending.
+     - The co-simulation adds the sequencer's delay at the slow corner as an
+       explicit output delay of every sequencer output, first the Liberty
+       estimate and now the routed figure.
+     - seq_flow prints the routed delay at ss_n40C_1v60 (2.10 ns from a
+       flip-flop, 2.65 ns through the xor), which spice/rf_sequencer.spice
+       now carries in place of the estimate, so access_fast and access_lp
+       (func_fast, func_lp) and the model's agreement rows include it.
    * - R13
      - Without an acknowledgement of standby, CLK can be stopped with the
        tails on, 256 uA against the 2 uA limit.

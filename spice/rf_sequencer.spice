@@ -55,11 +55,12 @@ alogic [CLK rst_n_d mode_d sleep_d re_d we_d ra3_d ra2_d ra1_d ra0_d wa3_d wa2_d
 .model seq_logic d_cosim simulation="$ROOT/build/rf_sequencer_cosim.so" delay=1p
 
 * gate delays
-* Clock to line at ss_n40C_1v60 in the kit's Liberty, the slowest table at 1.6 V: two clkbuf_4
-* stages of the clock tree 0.4 ns, dlclkp with its fan-out 0.4 ns, dfrtp_1 or dfrtn_1 clock to Q
-* 0.7 ns, so 1.5 ns. A line that toggles on both edges adds its xor2_1, 0.3 ns.
-.model seq_flop d_buffer rise_delay=1.5n fall_delay=1.5n input_load=1f
-.model seq_xor d_buffer rise_delay=1.8n fall_delay=1.8n input_load=1f
+* Clock to line of the routed sequencer at ss_n40C_1v60, the slowest table at 1.6 V, from the
+* CLK pin through the clock gate, its tree and the flip-flop to the output pin (seq_flow, largest
+* over the lines of each kind). The same delay serves every corner, so the fast corners are
+* pessimistic.
+.model seq_flop d_buffer rise_delay=2.1n fall_delay=2.1n input_load=1f
+.model seq_xor d_buffer rise_delay=2.65n fall_delay=2.65n input_load=1f
 adelay_pre_n pre_n_q pre_n_late seq_xor $ flop pair and xor
 adelay_rwle rwle_q rwle_late seq_flop $ falling-edge flop
 adelay_wwle wwle_q wwle_late seq_flop $ falling-edge flop

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Type out the top level of kiedualport and its estimated wire loads.
 
-Writes spice/kiedualport.spice and spice/wire_loads.spice. Both outputs are
-regular netlists and are committed beside this script.
+Writes spice/kiedualport.spice, its twin spice/kiedualport_mapped.spice with the
+sequencer as the synthesised kit cells, and spice/wire_loads.spice. The outputs
+are regular netlists and are committed beside this script.
 """
 
 import sys
@@ -89,9 +90,9 @@ def wire_loads():
     return "".join(out)
 
 
-def top():
+def top(sequencer="rf_sequencer"):
     out = [GENERATED]
-    out.append(".include rf_sequencer.spice\n")
+    out.append(f".include {sequencer}.spice\n")
     out.append(".include rf_decoder.spice\n")
     out.append(".include rf_bias.spice\n")
     out.append(".include rf_column.spice\n")
@@ -101,7 +102,7 @@ def top():
     out.append("* sequencer\n")
     seq = (["CLK", "RST_N", "MODE", "SLEEP", "RE", "WE"] + bus("RA", 4) + bus("WA", 4) + bus("D", BITS)
            + ["PRE_N", "RWLE", "WWLE", "WDE", "SAE_F", "SAE_L", "SAL", "BIAS_EN", "RDY", "ASLEEP"]
-           + bus("RAQ", 4) + bus("WAQ", 4) + bus("WD", BITS) + ["VDD", "VSS", "rf_sequencer"])
+           + bus("RAQ", 4) + bus("WAQ", 4) + bus("WD", BITS) + ["VDD", "VSS", sequencer])
     out.append(wrap(["xseq"] + seq) + "\n\n")
 
     out.append("* decoders\n")
@@ -124,8 +125,9 @@ def top():
 
 
 def main():
-    return write_or_check({"spice/kiedualport.spice": top(), "spice/wire_loads.spice": wire_loads()},
-                          sys.argv)
+    return write_or_check({"spice/kiedualport.spice": top(),
+                           "spice/kiedualport_mapped.spice": top("rf_sequencer_mapped"),
+                           "spice/wire_loads.spice": wire_loads()}, sys.argv)
 
 
 if __name__ == "__main__":

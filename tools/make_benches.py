@@ -46,6 +46,17 @@ def wake_ticks():
     return int(found.group(1))
 
 
+def wake_up(timeline, timing, wake):
+    """Reset and wake-up count at 160 MHz, then the clock of the bench's mode.
+
+    The count is the same number of ticks in either mode, and at 16 MHz it would be 12 us of
+    simulated idle clock.
+    """
+    timeline.reset(FAST["period"], wake)
+    if timing is not FAST:
+        timeline.idle(timing, 2)
+
+
 def checkerboard(address):
     return 0x5555 if address % 2 == 0 else 0xAAAA
 
@@ -166,15 +177,21 @@ def wrap(words, width=100):
     return lines
 
 
-def deck(name, title, timeline, saves, measures, step="20n", gear=False):
+def deck(name, title, timeline, saves, measures, step="20n", gear=False, mapped=False):
     stop = timeline.stop_time()
-    lines = [title, GENERATED, "", ".include ../spice/kiedualport.spice", ""]
+    top = "kiedualport_mapped" if mapped else "kiedualport"
+    lines = [title, GENERATED, "", f".include ../spice/{top}.spice", ""]
 
     lines += ["* supplies", "vdd VDD 0 {vdd}", "vbench VBENCH 0 {vdd}", "viref_supply IREF_SUPPLY 0 {vdd}", ""]
 
-    lines += ["* clock from a digital source, so it adds no analog time points",
-              f'aclock [CLK] clock_source',
-              f'.model clock_source d_source(input_file="$ROOT/bench/{name}.clock")', ""]
+    if mapped:
+        lines += ["* clock through the source impedance into the sequencer's kit cells",
+                  *wrap(["vclk CLK_SOURCE 0 pwl("] + pwl([(0.0, 0)] + timeline.edges, stop) + [")"]),
+                  f"rclk CLK_SOURCE CLK {SOURCE_OHMS}", ""]
+    else:
+        lines += ["* clock from a digital source, so it adds no analog time points",
+                  f'aclock [CLK] clock_source',
+                  f'.model clock_source d_source(input_file="$ROOT/bench/{name}.clock")', ""]
 
     lines += ["* read reference with its board decoupling",
               "vref_source VREF_SOURCE 0 {vdd-0.2}",
@@ -237,7 +254,7 @@ def q_saves(timeline):
 def function_bench(timing):
     wake = wake_ticks()
     timeline = Timeline()
-    timeline.reset(timing["period"], wake)
+    wake_up(timeline, timing, wake)
 
     # checkerboard, rows in order
     for address in range(WORDS):
@@ -306,8 +323,7 @@ def standby_bench():
 def lp_power_bench():
     wake = wake_ticks()
     timeline = Timeline()
-    period = LOW_POWER["period"]
-    timeline.reset(period, wake)
+    wake_up(timeline, LOW_POWER, wake)
     timeline.access(LOW_POWER, write=(0, 0xFFFF))
     timeline.access(LOW_POWER, write=(1, 0x5555))
     timeline.access(LOW_POWER, read=0, expect=0xFFFF, timed=False)
@@ -330,6 +346,25 @@ def lp_power_bench():
     return timeline
 
 
+def model_read_bench():
+    wake = wake_ticks()
+    timeline = Timeline()
+    timeline.reset(FAST["period"], wake)
+    timeline.access(FAST, write=(0, 0x5555))
+    timeline.access(FAST, write=(1, 0xAAAA))
+
+    # every bit reads both values in each mode, and each timed read flips every Q
+    timeline.access(FAST, read=1, expect=0xAAAA, timed=False)
+    timeline.access(FAST, read=0, expect=0x5555)
+    timeline.access(FAST, read=1, expect=0xAAAA)
+    timeline.idle(FAST, 2)
+    timeline.idle(LOW_POWER, 2)
+    timeline.access(LOW_POWER, read=0, expect=0x5555)
+    timeline.access(LOW_POWER, read=1, expect=0xAAAA)
+    timeline.idle(LOW_POWER, 1)
+    return timeline
+
+
 def schedule(timeline, name):
     return {
         "bench": name,
@@ -347,7 +382,8 @@ def outputs():
 
     def add(name, title, timeline, saves, measures, **options):
         files[f"bench/{name}.sp"] = deck(name, title, timeline, saves, measures, **options)
-        files[f"bench/{name}.clock"] = clock_file(timeline)
+        if not options.get("mapped"):
+            files[f"bench/{name}.clock"] = clock_file(timeline)
         files[f"bench/{name}.schedule.json"] = json.dumps(schedule(timeline, name), indent=1) + "\n"
 
     for timing, title in ((FAST, "func_fast: checkerboard and inverse at 20 MHz in fast mode"),
@@ -400,6 +436,19 @@ def outputs():
     add("lp_power", "lp_power: average power, read and write alternating at 1 MHz in low-power mode",
         timeline, q_saves(timeline) + ["vdd#branch", "viref_supply#branch"], measures,
         step=LP_POWER_STEP, gear=True)
+
+    # The same run with the sequencer as its synthesised kit cells takes too long for CI, and is
+    # a record made by make lp-power-mapped.
+    add("lp_power_mapped", "lp_power_mapped: lp_power with the sequencer as its synthesised kit cells",
+        timeline, q_saves(timeline) + ["vdd#branch", "viref_supply#branch"], measures,
+        step=LP_POWER_STEP, gear=True, mapped=True)
+    # The model bench runs this deck on the extracted column, whose amplifier output is a
+    # flattened net, and times each mode apart.
+    timeline = model_read_bench()
+    lines = ["v(xdut.RBL0)", "v(VREF)", "v(xdut.xcol0.xsa_output)", "v(xdut.SAE_F)", "v(xdut.SAE_L)", "v(xdut.SAL)",
+             "v(xdut.PRE_N)", "v(xdut.RWL0)", "v(xdut.RWL1)"]
+    add("model_read", "model_read: reads of both values in each mode, the model's transistor reference",
+        timeline, q_saves(timeline) + lines, [], gear=True)
     return files
 
 

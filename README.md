@@ -45,50 +45,7 @@ Block diagram
 Results
 -------
 
-The figures below were made by ``signoff run`` in ``.ci/run`` on a clean clone
-at commit db29a43, which ended SIGNOFF OPEN for ``signoff/kiedualport.toml``
-and SIGNOFF PASS for ``signoff/rf_column.toml``. The column is drawn
-(doc/design_notes.rst, Column layout), and every whole-macro bench and
-rbl_margin simulate its extracted netlist with its fingers merged, with the
-decoders, bias and sequencer output cells on the schematic and the routes
-outside the columns as estimated wire loads. Those rows are marked
-"extracted". sa_dc, sa_offset, cell_write and bias_wake test a block alone on
-its schematic. The complete table, with every corner, is written to
-``build/signoff/kiedualport/spec/table.md``. lp_power does not yet hold the
-sequencer's own power, which comes with the flow.
-
-| Figure | Limit | Worst result | Bench |
-|---|---|---|---|
-| Fast-mode pattern at 20 MHz, bits read wrong | 0 | 0 at all 5 corners | func_fast, extracted |
-| Low-power pattern at 1 MHz, bits read wrong | 0 | 0 at all 5 corners | func_lp, extracted |
-| Bits compared, fast-mode pattern | at least 528 | 528 at all 5 corners | func_fast, extracted |
-| Fast read access, clock edge to valid output | at most 12 ns | **12.84 ns at sf_cold, missed** (11.79 ns at ss_cold) | func_fast, extracted |
-| Low-power read access, clock edge to valid output | at most 80 ns | 76.06 ns at sf_cold | func_lp, extracted |
-| Read bitline from the reference, worse stored value | at least 60 mV | 140.2 mV at sf_cold | rbl_margin, extracted |
-| Read bitline from the reference, column alone | at least 60 mV | 140.4 mV at sf_cold | rbl_margin of rf_column.toml, extracted as drawn |
-| Sense offset, mean +- 3 sigma, fast tail | within +-45 mV | -35.0 mV at ff_hot (40 samples a corner at tt, ss_cold, ff_hot) | sa_offset, schematic |
-| Sense offset, mean +- 3 sigma, low-power tail | within +-45 mV | -36.6 mV at ff_hot (40 samples a corner at tt, ss_cold, ff_hot) | sa_offset, schematic |
-| VDD - abs(VGS3) + VT1 above the precharge level | at least 0 mV | 83.2 mV at ss_cold, 24.9 mV at sf_cold | sa_dc, schematic |
-| Standby current, clocks and IREF stopped | at most 2 uA | 0.208 uA at ff_hot | standby, extracted |
-| Bits wrong after standby | 0 | 0 at ff_hot | standby, extracted |
-| Average power, low-power mode, read and write at 1 MHz | at most 15 uW | 12.32 uW at tt | lp_power, extracted |
-| Standby current, stretch | at most 0.7 uA | 0.208 uA at ff_hot | standby, extracted |
-| Low-power read energy per word, stretch | at most 3 pJ | **8.87 pJ at tt, missed** | lp_power, extracted |
-| Walking bit and first read after standby, bits wrong | 0 | 0 at tt and ss_cold | func_walk, extracted |
-| One-column reads with mismatch, bits wrong | 0 | 0 in 40 samples at sf_cold | rbl_margin, extracted |
-| IREF pin in standby, current still fed | at most 50 mV | 3.28 mV at fs_hot | bias_wake, schematic |
-| IREF pin in standby, current stopped | at most 50 mV | 0.04 mV at ff_hot | standby, extracted |
-| Bitcell write ratio | at least 1.3 | 2.476 at fs_hot | cell_write, schematic |
-| Bias wake-up from standby | at most 1200 ns | 991.8 ns at ss_cold | bias_wake, schematic |
-| Sequencer lines out of order in co-simulation | 0 | 0 at tt | seq_cosim |
-
-The two misses are listed in ``signoff/pending`` with their causes, beside
-the rows that wait for the behavioural model and for the sequencer's bench,
-reset test and flow. The column is 6.0 um by 80.9 um (485.3 um², a
-16-column array about 96 um by 81 um), and passes DRC in Magic's full rules
-and the kit's KLayout deck and LVS against its schematic.
-
-![rf_column, turned on its side, row 15 on the left and the sense amplifier on the right](doc/rf_column.png)
+@@RESULTS@@
 
 Pins
 ----
@@ -108,19 +65,23 @@ Pins
 | IREF | input | Bias current, 1 uA into the pin (+-20 % over the corners) |
 | VREF | input | Read reference, VDD - 200 mV |
 
-After reset and after standby the sequencer holds RDY low for 192 ticks of CLK
-while the bias settles. The count is the same in both modes and is sized for
+RDY rises again at half tick 12 (fast) or 8 (low power) of an access, and
+every transistor-level figure was simulated with requests 8 ticks (fast) and
+16 ticks (low power) apart. After reset and after standby the sequencer
+holds RDY low for 192 ticks of CLK while the bias settles. The count is the same in both modes and is sized for
 160 MHz, so in low-power mode the wake-up lasts 12 us.
 
 Getting started
 ---------------
 
-The tools are ngspice 45 with Verilator and d_cosim, Magic with the SKY130 PDK
-under ``$PDK_ROOT``, Netgen and KLayout, Python 3 with pytest and the klayout
-module, and ``signoff``, the project's sign-off command, which must be
-installed on the PATH. ``signoff`` judges every row of the specification at
-every corner, and its last line is the verdict: only ``SIGNOFF PASS`` is
-signed off.
+The tools are ngspice 45 with Verilator and d_cosim, Icarus Verilog, Yosys
+with its SystemVerilog front end, the stock OpenROAD flow under
+``$FLOW_HOME``, Magic with the SKY130 PDK under ``$PDK_ROOT``, Netgen and
+KLayout, Python 3 with pytest and the klayout module, and ``signoff``, the
+project's sign-off command, which must be installed on the PATH. ``signoff``
+judges every row of the specification at every corner, and its last line is
+the verdict: only ``SIGNOFF PASS`` is signed off. ``make plots`` also needs
+matplotlib.
 
 Run the main job, the function benches of the whole macro at the typical
 corner:
@@ -133,14 +94,21 @@ configuration in ``signoff/``, each row at each of its corners):
     make test
 
 ``.ci/run`` installs what it needs, builds from source, runs ``make test`` and
-prints ``signoff/pending``.
+prints ``signoff/pending``. Records too long for CI are make targets:
+``model-records`` (the model over temperature and supply),
+``lp-power-mapped`` (lp_power with the sequencer as its synthesised kit
+cells) and ``datasheet-runs`` with ``plots`` (the datasheet's curves).
 
 Documents
 ---------
 
+- doc/datasheet.rst: the reference manual of the macro, with its timing,
+  electrical characteristics at every corner, the model and the curves.
 - doc/design_review.rst: the review of the plan, with the run that covers each
   finding.
 - doc/design_notes.rst: departures from the plan, the column layout, design
   and layout failures with their causes and fixes, and simulation times.
 - layout/: one Magic script a drawn block (rf_bitcell, rf_bitline, rf_sense,
   rf_column), built by ``make``.
+- model/: the real-number model of the macro and its bench.
+- flow/: the sequencer's trip through the stock OpenROAD flow.
