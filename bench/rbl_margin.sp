@@ -241,7 +241,7 @@ cwwle wwle 0 8f
 cd d 0 20f
 cbias_en bias_en 0 10f
 
-.tran 0.1n {stop} 0 1n
+.tran 0.1n {stop} 0 4n
 
 .control
 save v(vdd) v(rbl) v(vref) v(sae_f) v(sae_l) v(sal) v(q)

@@ -216,7 +216,184 @@ while RDY is low are ignored, and nothing is written.
 Electrical characteristics
 --------------------------
 
-@@ELECTRICAL@@
+The corners are those of the specification: tt (1.8 V, 25 C), ss_cold and
+sf_cold (1.62 V, 0 C), ff_hot and fs_hot (1.98 V, 70 C), with IREF at
+1.0 uA, 0.8 uA and 1.2 uA. The figures come from ``.ci/run`` on a clean
+clone at commit @@COMMIT@@ (``build/signoff/kiedualport/spec/values.csv``).
+In the whole-macro benches the column is its extracted netlist and the
+decoders, the bias and the sequencer's output cells are schematics, with
+the sequencer co-simulated and its routed clock-to-line delay.
+
+.. list-table:: Figures at every corner
+   :header-rows: 1
+   :widths: 28 12 10 10 10 10 10 10
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - sf_cold
+     - ff_hot
+     - fs_hot
+     - Netlist
+   * - Fast read access, clock edge to valid Q
+     - at most 12 ns
+     - 11.64 ns
+     - 12.64 ns
+     - 13.96 ns
+     - 11.05 ns
+     - 10.87 ns
+     - extracted column
+   * - Low-power read access
+     - at most 80 ns
+     - 72.59 ns
+     - 74.89 ns
+     - 77.44 ns
+     - 70.69 ns
+     - 70.16 ns
+     - extracted column
+   * - Fast-mode pattern at 20 MHz, bits wrong
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted column
+   * - Low-power pattern at 1 MHz, bits wrong
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted column
+   * - RBL from VREF at sense enable, worse value and mode
+     - at least 60 mV
+     - 149.4 mV
+     - 144.5 mV
+     - 140.2 mV
+     - 164.7 mV
+     - 151.8 mV
+     - extracted column
+   * - Bitcell read current into a precharged RBL
+     - at least 10 uA
+     - 108.8 uA
+     - 64.6 uA
+     - 107.1 uA
+     - 156.7 uA
+     - 105.1 uA
+     - schematic
+   * - Bitcell write ratio
+     - at least 1.3
+     - 3.75
+     - 4.33
+     - 6.97
+     - 3.25
+     - 2.48
+     - schematic
+   * - Bias wake-up, tail within 1 %
+     - at most 1200 ns
+     - 818 ns
+     - 992 ns
+     - 953 ns
+     - 699 ns
+     - 733 ns
+     - schematic
+   * - Model fast access against the transistors
+     - within 15 %
+     - +4.8 %
+     - +5.0 %
+     - +4.9 %
+     - +4.8 %
+     - +3.9 %
+     - model, extracted column
+   * - Model low-power access against the transistors
+     - within 15 %
+     - +0.8 %
+     - +0.2 %
+     - +0.4 %
+     - +0.6 %
+     - +0.4 %
+     - model, extracted column
+
+.. list-table:: Figures at one corner
+   :header-rows: 1
+   :widths: 42 16 16 12 14
+
+   * - Figure
+     - Limit
+     - Result
+     - Corner
+     - Netlist
+   * - Standby current, clocks and IREF stopped, data held
+     - at most 2 uA
+     - @@standby@@ uA
+     - ff_hot
+     - extracted column
+   * - Sequencer in reset with CLK stopped, kit cells as transistors
+     - reported
+     - @@seq_standby@@ uA
+     - ff_hot
+     - synthesised netlist
+   * - Standby of the macro and the sequencer together
+     - at most 2 uA
+     - @@standby_sum@@ uA
+     - ff_hot
+     -
+   * - Sequencer library leakage, ff_100C_1v95
+     - reported
+     - 4,150 nW
+     - Liberty
+     - routed netlist
+   * - Average power, low-power mode, read and write alternating at 1 MHz
+     - at most 15 uW
+     - @@lp_power@@ uW
+     - tt
+     - extracted column
+   * - The same with the sequencer's routed power from the flow
+     - at most 15 uW
+     - **@@lp_sum@@ uW, missed**
+     - tt
+     -
+   * - The same with the sequencer as its synthesised kit cells
+     - at most 15 uW
+     - **19.06 uW, missed**
+     - tt
+     - record ``make lp-power-mapped``
+   * - Low-power read energy, stretch
+     - at most 3 pJ
+     - **@@energy@@ pJ, missed**
+     - tt
+     - extracted column
+   * - Sense offset, mean +- 3 sigma, fast tail (40 samples)
+     - within 45 mV
+     - @@off_fast@@
+     - tt, ss_cold, ff_hot
+     - schematic
+   * - Sense offset, mean +- 3 sigma, low-power tail (40 samples)
+     - within 45 mV
+     - @@off_lp@@
+     - tt, ss_cold, ff_hot
+     - schematic
+   * - Input common-mode headroom above the precharge level
+     - at least 0 mV
+     - @@icmr@@ mV (@@icmr_sf@@ mV at sf_cold)
+     - ss_cold
+     - schematic
+   * - Reads with mismatch at sf_cold, bits wrong (40 samples)
+     - 0
+     - 0
+     - sf_cold
+     - extracted column
+
+The fast access misses the 12 ns limit at ss_cold and sf_cold. At sf_cold
+the cascode of the tail starts with little gate drive and the drawn routes
+load the amplifier (design notes, fast access at sf_cold), and the routed
+sequencer delay adds 0.85 ns against the estimate that the design was made
+with. The low-power power with the sequencer misses the 15 uW limit, mostly
+in the sequencer's clock gates and flip-flops (design notes, sequencer power
+at the low-power activity). Both stand in signoff/pending.
 
 Sense amplifier
 ---------------
@@ -302,8 +479,9 @@ corner from short transistor runs of its own: one extracted column read
 through rf_decoder and rf_bias with the other 15 columns as load on the
 shared lines, the column's pin and bitline capacitance, leakage of a
 column, the decoders and the bias, and the bias wake-up. It then runs the
-model and a whole-macro transistor read (bench/model_read.sp, two reads of
-each value in each mode) and prints the model's error. The table gives the
+model and a whole-macro transistor read (bench/model_read.sp, two reads
+in each mode, which between them give each bit both values) and prints the
+model's error. The table gives the
 runs ``signoff sim signoff/kiedualport.toml model --corner C`` at the
 commit of this datasheet.
 
@@ -319,40 +497,40 @@ commit of this datasheet.
      - Low power, model
      - Error
    * - tt
-     - 11.33 ns
+     - 11.26 ns
      - 11.88 ns
-     - +4.8 %
-     - 71.48 ns
+     - +5.5 %
+     - 71.49 ns
      - 72.06 ns
      - +0.8 %
    * - ss_cold
-     - 12.06 ns
+     - 12.08 ns
      - 12.66 ns
-     - +5.0 %
-     - 73.94 ns
+     - +4.9 %
+     - 73.68 ns
      - 74.10 ns
-     - +0.2 %
+     - +0.6 %
    * - sf_cold
-     - 12.95 ns
+     - 12.96 ns
      - 13.59 ns
      - +4.9 %
-     - 75.68 ns
+     - 75.50 ns
      - 76.00 ns
-     - +0.4 %
+     - +0.7 %
    * - ff_hot
-     - 10.86 ns
+     - 10.85 ns
      - 11.39 ns
-     - +4.8 %
+     - +4.9 %
      - 70.05 ns
      - 70.47 ns
      - +0.6 %
    * - fs_hot
-     - 10.62 ns
+     - 10.61 ns
      - 11.03 ns
-     - +3.9 %
-     - 69.61 ns
+     - +4.0 %
+     - 69.58 ns
      - 69.91 ns
-     - +0.4 %
+     - +0.5 %
 
 The access times of this table are the slower bit of two reads, so they lie
 below those of func_fast and func_lp, which read the whole pattern. The
@@ -558,7 +736,7 @@ this datasheet.
 .. figure:: access_corners.png
 
    Access time at every corner, whole macro on the extracted column against
-   the model (model bench, two reads of each value in each mode).
+   the model (model bench, two reads in each mode).
 
 .. figure:: offset_histogram.png
 

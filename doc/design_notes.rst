@@ -152,14 +152,18 @@ Sequencer in the power bench
    The plan holds the sequencer's power beside lp_power with a goal, and a
    later reading of the plan asked for lp_power with the sequencer as its
    synthesised kit cells (the netlist of the flow's synthesis typed out by
-   tools/mapped_to_spice.py, 177 cells and 2,511 transistors). That run had
-   not finished after 30 minutes of CPU time at tt, against 6.5 minutes
-   with the co-simulation, because every edge of CLK moves about 2,500 more
-   devices through the kit's models. lp_power in CI keeps the
-   co-simulation, and the goal lp_power_with_sequencer_uw adds the
-   sequencer's power from the flow (a gate-level run of the routed netlist
-   at the low-power activity, typical Liberty). The run with the mapped
-   sequencer is the record ``make lp-power-mapped``.
+   tools/mapped_to_spice.py, 177 cells and 2,511 transistors). With the
+   wake-up at 160 MHz that run took 26 minutes of CPU time at tt, against
+   4 minutes with the co-simulation, because every edge of CLK moves about
+   2,500 more devices through the kit's models, and the CI budget cannot
+   hold it. lp_power in CI keeps the co-simulation, and the goal
+   lp_power_with_sequencer_uw adds the sequencer's power from the flow (a
+   gate-level run of the routed netlist at the low-power activity, typical
+   Liberty). The run with the mapped sequencer is the record
+   ``make lp-power-mapped``. It gave 19.06 uW and no bit wrong at tt,
+   6.2 uW above lp_power on the same stimulus, where the Liberty gives
+   16.3 uW for the routed sequencer, whose clock trees and 66 hold buffers
+   the synthesised netlist does not have.
 
 Design failures
 ---------------
@@ -399,9 +403,9 @@ Sequencer power at the low-power activity
    gates sees CLK at each tick (2.4 uW together), the tree behind the run
    gate and its 20 flip-flops run from the request to the end of the write
    (four ticks an access in low-power mode), and the flow added 66 hold buffers on the inputs,
-   whose least input delay is taken as zero. With the 12.3 uW of the
-   transistor blocks, the macro takes about 28.6 uW against the 15 uW
-   limit, so the goal lp_power_with_sequencer_uw is missed and stands in
+   whose least input delay is taken as zero. With the 12.9 uW of the
+   transistor blocks, the macro takes about 29.2 uW against the 15 uW
+   limit (19.06 uW with the synthesised sequencer as transistors), so the goal lp_power_with_sequencer_uw is missed and stands in
    signoff/pending. A first flow run built a clock tree ahead of the gates,
    which ran at every tick and took 10 of 25 uW; the tree is now built only
    behind the gates. Meeting the limit needs a sequencer whose clock is
@@ -582,11 +586,28 @@ the plan's 30 minutes. On a 2-core machine the same runs would take about
 95 minutes. The earlier run on the schematic, at commit a3922e3, took
 1,337 s of wall time.
 
+The model bench, its planted fault and the flow added about 25 minutes of
+CPU time, and ``.ci/run`` at commit 28a19f9 took 201.5 CPU-minutes against
+the budget of 200. Three runs were made cheaper, each with its figure
+checked against the step halved. rbl_margin now caps its step at 4 ns
+instead of 1 ns (140.67 mV at sf_cold against 140.11 mV at 2 ns and
+140.20 mV at 1 ns, 14.5 s a run against 19.2 s). lp_power caps its step at
+5 ns instead of 2.5 ns (12.899 against 12.884 uW and 9.128 against
+9.147 pJ, 195 s against 254 s). model_read reads its first word in the
+access that writes the second, which saves one fast access. Three other
+changes were tried and not kept, because they saved nothing: reltol at
+2e-3 (lp_power 249 s against 254 s), a 40 ns step cap in func_lp (807 s
+against 761 s), and sa_offset's sense enables altered in place instead of
+by alterparam and reset (the same offsets in the same time). A 0.4 ns cap
+in the model bench's column read saved 5 s but moved the low-power read
+energy by 2.2 %, and a 10 ns cap in its leakage run moved the standby
+figure by 5 %, so neither is kept.
+
 Crossing runs
 -------------
 
 Each block's shortest bench was run once outside CI at the two crossings
-that the ranges allow, slow and cold (ss_cold, 1.62 V and 0 C) and fast and
+that the ranges allow (the sequencer's later, once it was synthesised), slow and cold (ss_cold, 1.62 V and 0 C) and fast and
 hot at the low supply (ff_hot with ``--at vdd=1.62``), with ``signoff sim
 ... --samples 0`` after the tail switch moved. rbl_margin ran on the
 extracted column, the others on the schematic. Every block worked at both,
@@ -611,3 +632,10 @@ so no row was added.
    * - bias_wake (bias)
      - wake-up 910.0 ns, 0.44 nA in standby
      - wake-up 653.6 ns, 37.0 nA in standby
+   * - seq_standby (sequencer as synthesised kit cells)
+     - 0.0022 uA in reset
+     - 0.0086 uA in reset
+   * - mapped sequencer, reset, wake-up, one fast read and write (a deck
+       outside the configuration)
+     - every line in its half tick, SAE_F 1.44 ns after its edge
+     - every line in its half tick, SAE_F 0.92 ns after its edge

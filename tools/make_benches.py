@@ -25,7 +25,7 @@ SOURCE_OHMS = 500
 Q_LOAD_FF = 5
 
 # largest step of the power bench, where halving it moved the read energy by under 2 %
-LP_POWER_STEP = "2.5n"
+LP_POWER_STEP = "5n"
 
 # shared read-and-write cycles of the function benches
 SHARED = 3
@@ -351,12 +351,11 @@ def model_read_bench():
     timeline = Timeline()
     timeline.reset(FAST["period"], wake)
     timeline.access(FAST, write=(0, 0x5555))
-    timeline.access(FAST, write=(1, 0xAAAA))
+    timeline.access(FAST, write=(1, 0xAAAA), read=0, expect=0x5555, timed=False)
 
     # every bit reads both values in each mode, and each timed read flips every Q
-    timeline.access(FAST, read=1, expect=0xAAAA, timed=False)
-    timeline.access(FAST, read=0, expect=0x5555)
     timeline.access(FAST, read=1, expect=0xAAAA)
+    timeline.access(FAST, read=0, expect=0x5555)
     timeline.idle(FAST, 2)
     timeline.idle(LOW_POWER, 2)
     timeline.access(LOW_POWER, read=0, expect=0x5555)

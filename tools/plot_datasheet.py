@@ -138,7 +138,7 @@ def plot_access(folder, png):
         axis.set_ylim(0, limit * 1.1)
         axis.grid(alpha=0.3, axis="y")
     axes[0].legend(fontsize=7, loc="lower right")
-    figure.suptitle("two reads of each value in each mode, whole macro on the extracted column", fontsize=9)
+    figure.suptitle("two reads in each mode, whole macro on the extracted column", fontsize=9)
     figure.tight_layout()
     figure.savefig(png, dpi=DPI)
 
