@@ -50,13 +50,14 @@ netlists:
 	python3 tools/gen_top.py
 	python3 tools/make_benches.py
 
-# a whole-macro run holds about 3 GB, so six at a time fit in 24 GB
+# A whole-macro run holds 3 to 4 GB. With six at a time on the 24 GB machine the same runs took
+# up to 12 % more CPU time from one CI run to the next, so four run at a time.
 test: all
 	python3 tools/gen_top.py --check
 	python3 tools/make_benches.py --check
 	mkdir -p build
 	python3 -m pytest -q --junitxml=build/pytest.xml tests
-	status=0; for config in $(CONFIGS); do signoff run $$config -j 6 || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config -j 4 || status=1; done; exit $$status
 
 # Records too long for CI, each a signoff sim run of a bench that the configuration does not hold,
 # from a copy of the configuration with the bench added. The whole-macro power run with the

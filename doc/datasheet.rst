@@ -219,7 +219,7 @@ Electrical characteristics
 The corners are those of the specification: tt (1.8 V, 25 C), ss_cold and
 sf_cold (1.62 V, 0 C), ff_hot and fs_hot (1.98 V, 70 C), with IREF at
 1.0 uA, 0.8 uA and 1.2 uA. The figures come from ``.ci/run`` on a clean
-clone at commit @@COMMIT@@ (``build/signoff/kiedualport/spec/values.csv``).
+clone at commit 6dd287f (``build/signoff/kiedualport/spec/values.csv``).
 In the whole-macro benches the column is its extracted netlist and the
 decoders, the bias and the sequencer's output cells are schematics, with
 the sequencer co-simulated and its routed clock-to-line delay.
@@ -271,10 +271,10 @@ the sequencer co-simulated and its routed clock-to-line delay.
    * - RBL from VREF at sense enable, worse value and mode
      - at least 60 mV
      - 149.4 mV
-     - 144.5 mV
-     - 140.2 mV
+     - 144.7 mV
+     - 140.7 mV
      - 164.7 mV
-     - 151.8 mV
+     - 152.0 mV
      - extracted column
    * - Bitcell read current into a precharged RBL
      - at least 10 uA
@@ -302,19 +302,19 @@ the sequencer co-simulated and its routed clock-to-line delay.
      - schematic
    * - Model fast access against the transistors
      - within 15 %
-     - +4.8 %
-     - +5.0 %
+     - +5.5 %
      - +4.9 %
-     - +4.8 %
-     - +3.9 %
+     - +4.9 %
+     - +4.9 %
+     - +4.0 %
      - model, extracted column
    * - Model low-power access against the transistors
      - within 15 %
      - +0.8 %
-     - +0.2 %
-     - +0.4 %
      - +0.6 %
-     - +0.4 %
+     - +0.7 %
+     - +0.6 %
+     - +0.5 %
      - model, extracted column
 
 .. list-table:: Figures at one corner
@@ -328,17 +328,17 @@ the sequencer co-simulated and its routed clock-to-line delay.
      - Netlist
    * - Standby current, clocks and IREF stopped, data held
      - at most 2 uA
-     - @@standby@@ uA
+     - 0.207 uA
      - ff_hot
      - extracted column
    * - Sequencer in reset with CLK stopped, kit cells as transistors
      - reported
-     - @@seq_standby@@ uA
+     - 0.0149 uA
      - ff_hot
      - synthesised netlist
    * - Standby of the macro and the sequencer together
      - at most 2 uA
-     - @@standby_sum@@ uA
+     - 0.222 uA
      - ff_hot
      -
    * - Sequencer library leakage, ff_100C_1v95
@@ -348,12 +348,12 @@ the sequencer co-simulated and its routed clock-to-line delay.
      - routed netlist
    * - Average power, low-power mode, read and write alternating at 1 MHz
      - at most 15 uW
-     - @@lp_power@@ uW
+     - 12.90 uW
      - tt
      - extracted column
    * - The same with the sequencer's routed power from the flow
      - at most 15 uW
-     - **@@lp_sum@@ uW, missed**
+     - **29.2 uW, missed**
      - tt
      -
    * - The same with the sequencer as its synthesised kit cells
@@ -363,22 +363,22 @@ the sequencer co-simulated and its routed clock-to-line delay.
      - record ``make lp-power-mapped``
    * - Low-power read energy, stretch
      - at most 3 pJ
-     - **@@energy@@ pJ, missed**
+     - **9.13 pJ, missed**
      - tt
      - extracted column
    * - Sense offset, mean +- 3 sigma, fast tail (40 samples)
      - within 45 mV
-     - @@off_fast@@
+     - -35.0 mV worst
      - tt, ss_cold, ff_hot
      - schematic
    * - Sense offset, mean +- 3 sigma, low-power tail (40 samples)
      - within 45 mV
-     - @@off_lp@@
+     - -36.6 mV worst
      - tt, ss_cold, ff_hot
      - schematic
    * - Input common-mode headroom above the precharge level
      - at least 0 mV
-     - @@icmr@@ mV (@@icmr_sf@@ mV at sf_cold)
+     - 83.2 mV (24.9 mV at sf_cold)
      - ss_cold
      - schematic
    * - Reads with mismatch at sf_cold, bits wrong (40 samples)

@@ -505,10 +505,9 @@ into func_walk, which runs at tt and ss_cold only, and func_fast kept the
 checkerboard, its inverse and the shared cycle.
 
 The table gives the time of every run in ``.ci/run`` on a clean clone at
-commit db29a43, with the whole-macro benches and rbl_margin on the reduced
-extracted column. Each run is one ngspice thread, and its time is taken
-from its run folder (deck written to log closed), so it is close to the CPU
-time of the run.
+commit 6dd287f, with six runs at a time. Each run is one ngspice thread (the
+flow two), and its time is taken from its run folder (deck written to log
+closed), so it is close to the CPU time of the run.
 
 .. list-table::
    :header-rows: 1
@@ -520,71 +519,103 @@ time of the run.
      - Run at tt
      - All runs
    * - func_lp (checkerboard, inverse, shared cycles at 1 MHz)
-     - 76.5 us
+     - 65.4 us
      - 5
-     - 818 s
-     - 4,038 s
+     - 869 s
+     - 4,380 s
    * - func_fast (the same in fast mode)
      - 4.46 us
      - 5
-     - 622 s
-     - 3,238 s
+     - 726 s
+     - 3,608 s
    * - sa_offset (40 samples at tt, ss_cold and ff_hot)
      - DC sweeps
      - 120
-     - about 8 s
-     - 971 s
-   * - rbl_margin (five corners and 40 samples at sf_cold)
-     - 2.1 us
-     - 45
-     - 18 s
-     - 802 s
+     -
+     - 1,029 s
    * - func_walk (walking bit, standby, first-RDY read)
      - 6.86 us
      - 2
-     - 346 s
-     - 692 s
-   * - lp_power (Gear, 2.5 ns largest step)
-     - 22.5 us
-     - 1
-     - 393 s
-     - 393 s
+     - 386 s
+     - 746 s
+   * - model (block runs, model, whole-macro read)
+     - 3.66 us read
+     - 5
+     - 154 s
+     - 723 s
+   * - rbl_margin (five corners and 40 samples at sf_cold)
+     - 2.1 us
+     - 45
+     - 14 s
+     - 703 s
    * - standby (at ff_hot, where its rows run)
      - 7.39 us
      - 1
      -
-     - 371 s
-   * - rbl_margin of signoff/rf_column.toml (netlist as extracted)
-     - 2.1 us
-     - 5
-     - 33 s
-     - 175 s
+     - 410 s
+   * - lp_power (Gear, 5 ns largest step)
+     - 11.4 us
+     - 1
+     - 203 s
+     - 203 s
+   * - seq_flow (synthesis, place, route, timing, power)
+     - flow
+     - 1
+     - 91 s
+     - 91 s
    * - bias_wake
      - 12 us
      - 5
-     - 15 s
-     - 73 s
+     - 19 s
+     - 85 s
    * - cell_write
      - 150 ns
      - 5
-     - 10 s
-     - 50 s
+     - 11 s
+     - 55 s
    * - sa_dc
      - DC, AC and 20 ns
      - 3
      - 7 s
-     - 34 s
+     - 36 s
    * - seq_cosim
      - sequencer with its output cells
      - 1
      - 9 s
      - 9 s
+   * - seq_standby
+     - operating point
+     - 1
+     -
+     - 7 s
+   * - seq_bench and seq_reset (Icarus)
+     - logic
+     - 2
+     -
+     - 0 s
+   * - fault tail_bias_crossed
+     - its row at every corner
+     - 5
+     -
+     - 736 s
+   * - fault iref_clamp_polarity
+     - its row at every corner
+     - 5
+     -
+     - 83 s
+   * - fault sense_window_short
+     - seq_bench
+     - 1
+     -
+     - 0 s
 
-All runs took 10,843 s, and ``.ci/run`` took 1,869 s of wall time on
-8 cores (31 minutes) and 10,875 s of user CPU time (181 minutes), against
-the plan's 30 minutes. On a 2-core machine the same runs would take about
-95 minutes. The earlier run on the schematic, at commit a3922e3, took
-1,337 s of wall time.
+All runs took 12,904 s, and ``.ci/run`` took 2,536 s of wall time on
+8 cores (42 minutes) and 13,008 s of user CPU time (217 minutes), against
+the budget of 200 CPU-minutes. The same decks took 773 s (func_lp at tt)
+and 640 s (func_fast at tt) in the run at commit 28a19f9 and 869 s and
+726 s here, so the CPU time of a run moves by about 12 % from one CI run to
+the next with six whole-macro runs sharing the machine. ``make test`` now
+runs four at a time.
 
 The model bench, its planted fault and the flow added about 25 minutes of
 CPU time, and ``.ci/run`` at commit 28a19f9 took 201.5 CPU-minutes against

@@ -48,7 +48,7 @@ Results
 The macro's figures at every corner, the timing, the model and the curves are
 in the datasheet (doc/datasheet.rst). The table below gives the worst result
 of each row of the specification from ``.ci/run`` on a clean clone at commit
-@@COMMIT@@, which ended SIGNOFF OPEN for ``signoff/kiedualport.toml`` (only
+6dd287f, which ended SIGNOFF OPEN for ``signoff/kiedualport.toml`` (only
 rows listed in ``signoff/pending`` open) and SIGNOFF PASS for
 ``signoff/rf_column.toml``. Every whole-macro bench and rbl_margin simulate
 the column's extracted netlist ("extracted"), with the decoders, bias and
@@ -62,21 +62,21 @@ its schematic. The complete table is written to
 |---|---|---|---|
 | Fast-mode pattern at 20 MHz, bits read wrong | 0 | 0 at all 5 corners | func_fast, extracted |
 | Low-power pattern at 1 MHz, bits read wrong | 0 | 0 at all 5 corners | func_lp, extracted |
-| Fast read access, clock edge to valid output | at most 12 ns | **@@af_sf@@ ns at sf_cold, @@af_ss@@ ns at ss_cold, missed** | func_fast, extracted |
-| Low-power read access, clock edge to valid output | at most 80 ns | @@al_sf@@ ns at sf_cold | func_lp, extracted |
-| Read bitline from the reference, worse stored value | at least 60 mV | @@rbl@@ mV at sf_cold | rbl_margin, extracted |
-| Sense offset, mean +- 3 sigma, fast tail | within +-45 mV | @@off_fast_w@@ (40 samples a corner at tt, ss_cold, ff_hot) | sa_offset, schematic |
-| Sense offset, mean +- 3 sigma, low-power tail | within +-45 mV | @@off_lp_w@@ (40 samples a corner at tt, ss_cold, ff_hot) | sa_offset, schematic |
-| VDD - abs(VGS3) + VT1 above the precharge level | at least 0 mV | @@icmr@@ mV at ss_cold, @@icmr_sf@@ mV at sf_cold | sa_dc, schematic |
-| Standby current, clocks and IREF stopped | at most 2 uA | @@standby@@ uA at ff_hot (@@standby_sum@@ uA with the sequencer's cells) | standby, extracted; seq_standby |
-| Average power, low-power mode, read and write at 1 MHz | at most 15 uW | @@lp_power@@ uW at tt; **@@lp_sum@@ uW with the sequencer's routed power, missed** | lp_power, extracted; seq_flow |
-| Model read access against the transistors | within +-15 % | @@mf@@ % fast, @@ml@@ % low power | model, extracted |
+| Fast read access, clock edge to valid output | at most 12 ns | **13.96 ns at sf_cold, 12.64 ns at ss_cold, missed** | func_fast, extracted |
+| Low-power read access, clock edge to valid output | at most 80 ns | 77.44 ns at sf_cold | func_lp, extracted |
+| Read bitline from the reference, worse stored value | at least 60 mV | 140.7 mV at sf_cold | rbl_margin, extracted |
+| Sense offset, mean +- 3 sigma, fast tail | within +-45 mV | -35.0 mV (40 samples a corner at tt, ss_cold, ff_hot) | sa_offset, schematic |
+| Sense offset, mean +- 3 sigma, low-power tail | within +-45 mV | -36.6 mV (40 samples a corner at tt, ss_cold, ff_hot) | sa_offset, schematic |
+| VDD - abs(VGS3) + VT1 above the precharge level | at least 0 mV | 83.2 mV at ss_cold, 24.9 mV at sf_cold | sa_dc, schematic |
+| Standby current, clocks and IREF stopped | at most 2 uA | 0.207 uA at ff_hot (0.222 uA with the sequencer's cells) | standby, extracted; seq_standby |
+| Average power, low-power mode, read and write at 1 MHz | at most 15 uW | 12.90 uW at tt; **29.2 uW with the sequencer's routed power, missed** | lp_power, extracted; seq_flow |
+| Model read access against the transistors | within +-15 % | +5.5 % fast, +0.8 % low power | model, extracted |
 | Sequencer bench, failed checks | 0 | 0 | seq_bench (Icarus) |
 | Sequencer outputs unknown after reset | 0 | 0 | seq_reset (Icarus) |
 | Routed sequencer, setup and hold slack, 5 % derate | at least 0 ns | 0.072 ns setup, 0.236 ns hold | seq_flow |
 | Routed sequencer, routing and antenna violations | 0 | 0 | seq_flow |
-| Standby current, stretch | at most 0.7 uA | @@standby@@ uA at ff_hot | standby, extracted |
-| Low-power read energy per word, stretch | at most 3 pJ | **@@energy@@ pJ at tt, missed** | lp_power, extracted |
+| Standby current, stretch | at most 0.7 uA | 0.207 uA at ff_hot | standby, extracted |
+| Low-power read energy per word, stretch | at most 3 pJ | **9.13 pJ at tt, missed** | lp_power, extracted |
 
 The misses stand in ``signoff/pending`` with their causes. The column is
 6.0 um by 80.9 um (485.3 um², a 16-column array about 96 um by 81 um), and
