@@ -61,7 +61,7 @@ test: all
 
 # Records too long for CI, each a signoff sim run of a bench that the configuration does not hold,
 # from a copy of the configuration with the bench added. The whole-macro power run with the
-# sequencer as its synthesised kit cells takes hours against 6.5 minutes with the co-simulation.
+# sequencer as its synthesised kit cells took 26 CPU-minutes at tt against 4 with the co-simulation.
 RECORDS := build/records
 
 lp-power-mapped: all

@@ -349,7 +349,7 @@ def lp_power_bench():
 def model_read_bench():
     wake = wake_ticks()
     timeline = Timeline()
-    timeline.reset(FAST["period"], wake)
+    wake_up(timeline, FAST, wake)
     timeline.access(FAST, write=(0, 0x5555))
     timeline.access(FAST, write=(1, 0xAAAA), read=0, expect=0x5555, timed=False)
 
