@@ -15,7 +15,7 @@ include bench/seq_logic.mk
 include model/Makefile.inc
 include flow/Makefile.inc
 
-all: $(COSIM_LIB) $(SEQ_STIMULUS) layout $(REDUCED_COLUMN) $(SEQ_LOGIC_SPICE)
+all: $(COSIM_LIB) $(SEQ_STIMULUS) layout $(REDUCED_COLUMN) $(SEQ_LOGIC_SPICE) $(SEQ_DELAY_CELLS)
 
 # The whole-macro benches simulate the extracted column with its fingers merged, which takes
 # 1.3 times the schematic's time against 1.8 times for the netlist as extracted.
@@ -73,7 +73,7 @@ lp-power-mapped: all
 		| tee $(RECORDS)/lp_power_mapped.log
 
 clean:
-	rm -rf $(COSIM_DIR) $(COSIM_LIB) $(LAYOUT_BUILD) $(EXTRACTED) $(SEQ_FLOW_BUILD)
+	rm -rf $(COSIM_DIR) $(COSIM_LIB) $(LAYOUT_BUILD) $(EXTRACTED) $(SEQ_FLOW_BUILD) $(SEQ_DELAY_BUILD)
 
 # Runs behind the datasheet's curves, then the curves themselves, committed. The plots need
 # matplotlib.

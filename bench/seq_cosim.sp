@@ -89,6 +89,9 @@ save v(pre_n) v(rwle) v(wwle) v(wde) v(sae_f) v(sae_l) v(sal) v(bias_en) v(rdy) 
 + v(raq0) v(raq1) v(raq2) v(raq3) v(waq0) v(waq1) v(waq2) v(waq3)
 + v(wd0) v(wd1) v(wd2) v(wd3) v(wd4) v(wd5) v(wd6) v(wd7)
 + v(wd8) v(wd9) v(wd10) v(wd11) v(wd12) v(wd13) v(wd14) v(wd15)
++ v(xseq.rdy_out) v(xseq.raq0_out) v(xseq.pre_n_out) v(xseq.rwle_out) v(xseq.sae_f_out)
++ v(xseq.sal_out) v(xseq.waq1_out) v(xseq.wd0_out) v(xseq.wde_out) v(xseq.wwle_out)
++ v(xseq.sae_l_out) v(xseq.bias_en_out) v(xseq.asleep_out)
 tran 1n $&stop_time
 
 let mid = supply/2
@@ -292,6 +295,33 @@ repeat $#level_line
     echo failed: $case $line reads $&bit, expected $level_value[$&index]
     let failures = failures + 1
   end
+  let index = index + 1
+end
+
+* clock to line at the sequencer's pins, the inputs of its output cells
+set delay_case = ( fast_read fast_read fast_read fast_read fast_read fast_read )
+set delay_line = ( rdy raq0 pre_n rwle sae_f sal )
+set delay_kind = ( fall rise rise rise rise rise )
+set delay_tick = ( 0 0 1 1 2 2 )
+set delay_case = ( $delay_case fast_write fast_write fast_write fast_write lp_read )
+set delay_line = ( $delay_line waq1 wd0 wde wwle sae_l )
+set delay_kind = ( $delay_kind rise rise rise rise rise )
+set delay_tick = ( $delay_tick 0 0 7 7 2 )
+set delay_case = ( $delay_case sleep_request sleep_request )
+set delay_line = ( $delay_line bias_en asleep )
+set delay_kind = ( $delay_kind fall rise )
+set delay_tick = ( $delay_tick 14 15 )
+
+let index = 1
+repeat $#delay_line
+  set case = $delay_case[$&index]
+  set line = $delay_line[$&index]
+  let start = $case
+  let half = {$case}_half
+  let edge_time = -1
+  meas tran edge_time when v(xseq.{$line}_out)=$&mid $delay_kind[$&index]=1 td=$&start >> measures.log
+  let {$line}_delay_ns = 1e9*(edge_time - start - $delay_tick[$&index]*half)
+  print {$line}_delay_ns
   let index = index + 1
 end
 

@@ -1,5 +1,6 @@
 # Times the routed sequencer with one corner loaded and prints its figures as "name = number".
-# SEQ_CORNER is slow, fast or typical, and SEQ_LIB the Liberty of that corner.
+# SEQ_CORNER is slow, fast, typical or hot, each with its own figures, or line for the
+# clock-to-line delays at any Liberty, and SEQ_LIB is the Liberty to load.
 
 foreach name {SEQ_CORNER SEQ_LIB SEQ_RESULTS SEQ_SDC} {
   if { ![info exists ::env($name)] } {
@@ -49,36 +50,30 @@ if { $corner eq "hot" } {
   figure leakage_nw [expr { [total_power 3] * 1e9 }]
 }
 
-# clock to line, from either edge at the pin
-# The derate is taken off first, so the delays are the Liberty's own, like the estimates they
-# replace in the co-simulation.
-if { $corner eq "slow" } {
+# clock to line of every output, from either edge at the pin
+# The derate is taken off, so the delays are the Liberty's own, as the co-simulation carries
+# them.
+if { $corner eq "line" } {
   unset_timing_derate
+  puts "liberty = [file rootname [file tail $::env(SEQ_LIB)]]"
   set period [get_property [get_clocks clk] period]
   set edges [dict create rise 0.0 fall [expr { $period / 2.0 }]]
-  set through_xor {pre_n wde sae_f sae_l sal}
-  set from_flop {rwle wwle raq[*] waq[*] wd[*]}
-  foreach group {xor flop} ports [list $through_xor $from_flop] {
-    set worst($group) -1
-    foreach port [get_ports $ports] {
-      set found 0
-      dict for {edge time} $edges {
-        foreach path_end [find_timing_paths -${edge}_from [get_clocks clk] -to $port \
-                            -path_delay max] {
-          set delay [expr { [$path_end data_arrival_time] * 1e9 - $time }]
-          set worst($group) [expr { max($worst($group), $delay) }]
-          incr found
-        }
-      }
-      if { $found == 0 } {
-        error "no timed path from clk to [get_full_name $port]"
+  foreach port [all_outputs] {
+    set worst -1
+    dict for {edge time} $edges {
+      foreach path_end [find_timing_paths -${edge}_from [get_clocks clk] -to $port -path_delay max] {
+        set worst [expr { max($worst, [$path_end data_arrival_time] * 1e9 - $time) }]
       }
     }
+    set name [string map {[ "" ] ""} [get_full_name $port]]
+    if { $worst < 0 } {
+      error "no timed path from clk to $name"
+    }
+    figure delay_${name}_ns $worst
   }
-  figure seq_delay_ns [expr { max($worst(xor), $worst(flop)) }]
-  figure seq_delay_flop_ns $worst(flop)
-  figure seq_delay_xor_ns $worst(xor)
+}
 
+if { $corner eq "slow" } {
   # cells and area, without fillers, taps and antenna diodes
   set cells 0
   set area 0.0

@@ -1,6 +1,9 @@
 #!/usr/bin/env bash
-# rf_sequencer through the stock ORFS flow on sky130hd, figures printed as "name = number"
+# rf_sequencer through the stock ORFS flow on sky130hd
+# route: the flow from a clean start; lines: clock-to-line delays at each corner of the macro;
+# figures: checks and figures of the routed design, printed as "name = number"
 set -euo pipefail
+step=${1:-figures}
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 : "${FLOW_HOME:?FLOW_HOME must point at the ORFS flow directory}"
@@ -28,12 +31,43 @@ orfs() {
         DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 "$@"
 }
 
-# flow, from a clean start
-orfs clean_all >"$work/clean.log" 2>&1 || fail "clean_all failed, see $work/clean.log"
-if ! orfs finish >"$work/flow.log" 2>&1; then
-    tail -20 "$work/flow.log" >&2
-    fail "the flow failed, see $work/flow.log"
-fi
+timing() {
+    SEQ_CORNER=$1 SEQ_LIB=$2 SEQ_RESULTS=$results SEQ_SDC=$root/flow/constraint.sdc \
+        SEQ_VCD=$work/power.vcd SEQ_VCD_SCOPE=power_tb/dut \
+        openroad -no_init -no_splash -exit "$root/flow/figures.tcl" >"$3" 2>&1 \
+        || fail "timing at $1 failed, see $3"
+}
+
+case $step in
+route)
+    orfs clean_all >"$work/clean.log" 2>&1 || fail "clean_all failed, see $work/clean.log"
+    if ! orfs finish >"$work/flow.log" 2>&1; then
+        tail -20 "$work/flow.log" >&2
+        fail "the flow failed, see $work/flow.log"
+    fi
+    exit 0
+    ;;
+lines)
+    [[ -f $results/6_final.odb ]] || fail "no routed design, run the route step first"
+    rm -rf "$work/lines"
+    mkdir -p "$work/lines"
+    found=0
+    while read -r corner liberty; do
+        [[ -z $corner || $corner == \#* ]] && continue
+        [[ -f $libs/$liberty.lib ]] || fail "no Liberty $liberty for $corner"
+        timing line "$libs/$liberty.lib" "$work/lines/$corner.log"
+        found=$((found + 1))
+    done <"$root/flow/line_corners.txt"
+    ((found > 0)) || fail "no corners in flow/line_corners.txt"
+    exit 0
+    ;;
+figures)
+    [[ -f $results/6_final.odb ]] || fail "no routed design, run the route step first"
+    ;;
+*)
+    fail "unknown step $step"
+    ;;
+esac
 
 # routing and antenna violations
 drc_report=$reports/5_route_drc.rpt
@@ -66,10 +100,7 @@ lib[typical]=$libs/sky130_fd_sc_hd__tt_025C_1v80.lib
 lib[hot]=$libs/sky130_fd_sc_hd__ff_100C_1v95.lib
 for corner in slow fast typical hot; do
     [[ -f ${lib[$corner]} ]] || fail "no $corner Liberty"
-    SEQ_CORNER=$corner SEQ_LIB=${lib[$corner]} SEQ_RESULTS=$results SEQ_SDC=$root/flow/constraint.sdc \
-        SEQ_VCD=$work/power.vcd SEQ_VCD_SCOPE=power_tb/dut \
-        openroad -no_init -no_splash -exit "$root/flow/figures.tcl" >"$work/figures_$corner.log" 2>&1 \
-        || fail "timing at $corner failed, see $work/figures_$corner.log"
+    timing $corner "${lib[$corner]}" "$work/figures_$corner.log"
 done
 
 value() {
@@ -87,13 +118,13 @@ setup_fast=$(value setup_slack_fast_ns)
 hold_slow=$(value hold_slack_slow_ns)
 hold_fast=$(value hold_slack_fast_ns)
 declare -A figure
-for name in leakage_nw leakage_cold_nw power_uw seq_delay_ns seq_delay_flop_ns seq_delay_xor_ns cells area_um2; do
+for name in leakage_nw leakage_cold_nw power_uw cells area_um2; do
     figure[$name]=$(value $name)
 done
 
 echo "setup_slack_ns = $(lesser "$setup_slow" "$setup_fast")"
 echo "hold_slack_ns = $(lesser "$hold_slow" "$hold_fast")"
 echo "violations = $((drc + antenna))"
-for name in leakage_nw leakage_cold_nw power_uw seq_delay_ns seq_delay_flop_ns seq_delay_xor_ns cells area_um2; do
+for name in leakage_nw leakage_cold_nw power_uw cells area_um2; do
     echo "$name = ${figure[$name]}"
 done
