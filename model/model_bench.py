@@ -19,6 +19,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import rfcheck  # noqa: E402
+import sequencer_delays as sequencer_delays_module  # noqa: E402
 
 BITS = 16
 ROWS = 16
@@ -620,24 +621,22 @@ def measure_wake(data, vdd):
                settle_time(time, data["v(vcn)"], enable, 0.01)) * 1e9
 
 
-# The clock-to-line delays are the ones that the co-simulation's delay elements carry.
-def sequencer_delays(path=ROOT / "spice" / "rf_sequencer.spice"):
-    text = pathlib.Path(path).read_text()
-    delays = {}
-    for name in ("seq_flop", "seq_xor"):
-        found = re.search(rf"^\.model {name} d_buffer rise_delay=([0-9.]+)n fall_delay=([0-9.]+)n",
-                          text, re.MULTILINE)
-        if not found:
-            raise BenchError(f"{path}: no delay element {name}")
-        delays[name] = max(float(found.group(1)), float(found.group(2)))
-    return delays["seq_flop"], delays["seq_xor"]
+# The clock-to-line delays are the routed sequencer's at the corner, from the flow's timing that
+# the co-simulation's delay cell is written from. The model gives every line of a kind the
+# slowest array line's delay.
+def sequencer_delays(corner, logs=None):
+    path = pathlib.Path(logs or sequencer_delays_module.LOGS) / f"{corner}.log"
+    try:
+        return sequencer_delays_module.model_delays(path)
+    except sequencer_delays_module.DelayError as error:
+        raise BenchError(str(error)) from error
 
 
 # fit
 
-def fit(vdd, iref, pins, read, leakage, wake_ns):
+def fit(vdd, iref, pins, read, leakage, wake_ns, delays):
     """Model parameters from the block figures, all in ns, fF, uA, pJ and V."""
-    flop_ns, xor_ns = sequencer_delays()
+    flop_ns, xor_ns = delays
     params = {"VDD": vdd, "VREF": vdd - 0.2, "IREF_UA": iref * 1e6,
               "FLOP_NS": flop_ns, "XOR_NS": xor_ns}
     params["DECODER_NS"] = read["decoder_ns"]
@@ -799,6 +798,7 @@ def main():
         directory.mkdir(parents=True, exist_ok=True)
         vdd = settings["vdd"]
         skip_transistors = os.environ.get("MODEL_BENCH_SKIP_TRANSISTORS") == "1"
+        delays = sequencer_delays(settings["SIGNOFF_CORNER"])
 
         # block benches
         text, steps, start = column_deck(settings)
@@ -816,7 +816,7 @@ def main():
         wake_ns = measure_wake(rfcheck.read_data(directory / "wake.data"), vdd)
 
         # fit and model run
-        params = fit(vdd, settings["iref"], pins, read, leakage, wake_ns)
+        params = fit(vdd, settings["iref"], pins, read, leakage, wake_ns, delays)
         params_path = directory / "params.svh"
         params_path.write_text(params_text(params, settings["SIGNOFF_CORNER"]))
         (directory / "params.json").write_text(json.dumps({"params": params, "pins": pins, "read": read},

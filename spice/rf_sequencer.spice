@@ -45,7 +45,7 @@ ain [rst_n_in mode_in sleep_in re_in we_in ra3_in ra2_in ra1_in ra0_in wa3_in wa
 
 * logic
 * Ports follow the vectors of rtl/rf_sequencer_cosim.sv, most significant bit first. The logic's
-* own output delay is held at 1 ps, and every delay of the gates sits in the output buffers below.
+* own output delay is held at 1 ps, and every delay of the gates sits in rf_sequencer_delay.
 alogic [CLK rst_n_d mode_d sleep_d re_d we_d ra3_d ra2_d ra1_d ra0_d wa3_d wa2_d wa1_d wa0_d
 + d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
 + [pre_n_q rwle_q wwle_q wde_q sae_f_q sae_l_q sal_q bias_en_q rdy_q asleep_q
@@ -54,47 +54,16 @@ alogic [CLK rst_n_d mode_d sleep_d re_d we_d ra3_d ra2_d ra1_d ra0_d wa3_d wa2_d
 + seq_logic
 .model seq_logic d_cosim simulation="$ROOT/build/rf_sequencer_cosim.so" delay=1p
 
-* gate delays
-* Clock to line of the routed sequencer at ss_n40C_1v60, the slowest table at 1.6 V, from the
-* CLK pin through the clock gate, its tree and the flip-flop to the output pin (seq_flow, largest
-* over the lines of each kind). The same delay serves every corner, so the fast corners are
-* pessimistic.
-.model seq_flop d_buffer rise_delay=2.1n fall_delay=2.1n input_load=1f
-.model seq_xor d_buffer rise_delay=2.65n fall_delay=2.65n input_load=1f
-adelay_pre_n pre_n_q pre_n_late seq_xor $ flop pair and xor
-adelay_rwle rwle_q rwle_late seq_flop $ falling-edge flop
-adelay_wwle wwle_q wwle_late seq_flop $ falling-edge flop
-adelay_wde wde_q wde_late seq_xor $ flop pair and xor
-adelay_sae_f sae_f_q sae_f_late seq_xor $ flop pair and xor
-adelay_sae_l sae_l_q sae_l_late seq_xor $ flop pair and xor
-adelay_sal sal_q sal_late seq_xor $ flop pair and xor
-adelay_bias_en bias_en_q bias_en_late seq_flop $ rising-edge flop
-adelay_rdy rdy_q rdy_late seq_flop $ rising-edge flop
-adelay_asleep asleep_q asleep_late seq_flop $ falling-edge flop
-adelay_raq0 raq0_q raq0_late seq_flop $ input register
-adelay_raq1 raq1_q raq1_late seq_flop $ input register
-adelay_raq2 raq2_q raq2_late seq_flop $ input register
-adelay_raq3 raq3_q raq3_late seq_flop $ input register
-adelay_waq0 waq0_q waq0_late seq_flop $ input register
-adelay_waq1 waq1_q waq1_late seq_flop $ input register
-adelay_waq2 waq2_q waq2_late seq_flop $ input register
-adelay_waq3 waq3_q waq3_late seq_flop $ input register
-adelay_wd0 wd0_q wd0_late seq_flop $ input register
-adelay_wd1 wd1_q wd1_late seq_flop $ input register
-adelay_wd2 wd2_q wd2_late seq_flop $ input register
-adelay_wd3 wd3_q wd3_late seq_flop $ input register
-adelay_wd4 wd4_q wd4_late seq_flop $ input register
-adelay_wd5 wd5_q wd5_late seq_flop $ input register
-adelay_wd6 wd6_q wd6_late seq_flop $ input register
-adelay_wd7 wd7_q wd7_late seq_flop $ input register
-adelay_wd8 wd8_q wd8_late seq_flop $ input register
-adelay_wd9 wd9_q wd9_late seq_flop $ input register
-adelay_wd10 wd10_q wd10_late seq_flop $ input register
-adelay_wd11 wd11_q wd11_late seq_flop $ input register
-adelay_wd12 wd12_q wd12_late seq_flop $ input register
-adelay_wd13 wd13_q wd13_late seq_flop $ input register
-adelay_wd14 wd14_q wd14_late seq_flop $ input register
-adelay_wd15 wd15_q wd15_late seq_flop $ input register
+* clock to line
+* rf_sequencer_delay holds each line's clock-to-pin delay of the routed sequencer at the
+* corner, written by tools/sequencer_delays.py from the flow's timing, one netlist a corner.
+xdelay pre_n_q rwle_q wwle_q wde_q sae_f_q sae_l_q sal_q bias_en_q rdy_q asleep_q raq0_q raq1_q
++ raq2_q raq3_q waq0_q waq1_q waq2_q waq3_q wd0_q wd1_q wd2_q wd3_q wd4_q wd5_q wd6_q wd7_q wd8_q
++ wd9_q wd10_q wd11_q wd12_q wd13_q wd14_q wd15_q pre_n_late rwle_late wwle_late wde_late
++ sae_f_late sae_l_late sal_late bias_en_late rdy_late asleep_late raq0_late raq1_late raq2_late
++ raq3_late waq0_late waq1_late waq2_late waq3_late wd0_late wd1_late wd2_late wd3_late wd4_late
++ wd5_late wd6_late wd7_late wd8_late wd9_late wd10_late wd11_late wd12_late wd13_late wd14_late
++ wd15_late rf_sequencer_delay
 
 * The bridge stands for the last flop's output stage and swings to the corner's supply through the
 * global vdd parameter, which every deck sets to the voltage on the VDD pin.

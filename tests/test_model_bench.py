@@ -183,7 +183,7 @@ def fit_inputs(rise_fast, rise_lp, fall_fast, fall_lp, fast=16.0, lp=4.0):
 def test_sense_fit_gives_back_its_equation():
     # 20 fF over 0.9 V: 1.125 ns at 16 uA and 4.5 ns at 4 uA, plus 1.5 ns of output stage
     pins, read, leakage = fit_inputs(2.625, 6.0, 0.5, 0.5)
-    params = model_bench.fit(VDD, 1e-6, pins, read, leakage, 800.0)
+    params = model_bench.fit(VDD, 1e-6, pins, read, leakage, 800.0, (1.1, 1.3))
     assert params["SENSE_RISE_FF"] == pytest.approx(20.0)
     assert params["SENSE_RISE_OUT_NS"] == pytest.approx(1.5)
     assert params["SENSE_FALL_FF"] == pytest.approx(0.0)
@@ -197,7 +197,7 @@ def test_sense_fit_gives_back_its_equation():
 def test_sense_fit_refuses_tails_out_of_order():
     pins, read, leakage = fit_inputs(2.6, 6.0, 0.5, 0.5, fast=4.0, lp=16.0)
     with pytest.raises(BenchError):
-        model_bench.fit(VDD, 1e-6, pins, read, leakage, 800.0)
+        model_bench.fit(VDD, 1e-6, pins, read, leakage, 800.0, (1.1, 1.3))
 
 
 def test_params_text_names_its_generator():
@@ -313,15 +313,19 @@ def test_device_name_finds_the_cascode(tmp_path):
 
 # sequencer delays
 
-def test_sequencer_delays_take_the_later_edge(tmp_path):
-    path = tmp_path / "sequencer.spice"
-    path.write_text(".model seq_flop d_buffer rise_delay=1.2n fall_delay=0.9n input_load=1f\n"
-                    ".model seq_xor d_buffer rise_delay=1.4n fall_delay=1.6n input_load=1f\n")
-    assert model_bench.sequencer_delays(path) == (1.2, 1.6)
+def test_sequencer_delays_from_the_corner_timing(tmp_path):
+    (tmp_path / "tt.log").write_text((ROOT / "tests" / "cases" / "line_delays.log").read_text())
+    assert model_bench.sequencer_delays("tt", tmp_path) == (1.1, 1.3)
 
 
-def test_sequencer_delays_missing_element_fails(tmp_path):
-    path = tmp_path / "sequencer.spice"
-    path.write_text(".model seq_flop d_buffer rise_delay=1.2n fall_delay=0.9n input_load=1f\n")
+def test_sequencer_delays_missing_corner_fails(tmp_path):
+    (tmp_path / "tt.log").write_text((ROOT / "tests" / "cases" / "line_delays.log").read_text())
+    with pytest.raises((BenchError, OSError)):
+        model_bench.sequencer_delays("ss_cold", tmp_path)
+
+
+def test_sequencer_delays_garbled_timing_fails(tmp_path):
+    text = (ROOT / "tests" / "cases" / "line_delays.log").read_text()
+    (tmp_path / "tt.log").write_text(text.replace("delay_rwle_ns = 1.1000\n", ""))
     with pytest.raises(BenchError):
-        model_bench.sequencer_delays(path)
+        model_bench.sequencer_delays("tt", tmp_path)

@@ -9,10 +9,10 @@
 `define RF_IREF_UA 1
 `endif
 `ifndef RF_FLOP_NS
-`define RF_FLOP_NS 2.1
+`define RF_FLOP_NS 1.048
 `endif
 `ifndef RF_XOR_NS
-`define RF_XOR_NS 2.65
+`define RF_XOR_NS 1.2834
 `endif
 `ifndef RF_DECODER_NS
 `define RF_DECODER_NS 0.3523

@@ -2,8 +2,8 @@
 `define RF_VDD 1.8
 `define RF_VREF 1.6
 `define RF_IREF_UA 1
-`define RF_FLOP_NS 2.1
-`define RF_XOR_NS 2.65
+`define RF_FLOP_NS 1.048
+`define RF_XOR_NS 1.2834
 `define RF_DECODER_NS 0.352326
 `define RF_WRITE_DECODER_NS 0.387211
 `define RF_WRITE_MIN_NS 0.163948
