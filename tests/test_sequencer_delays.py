@@ -59,7 +59,7 @@ def test_bridge_offset_refuses_an_uneven_bridge():
 
 def test_netlist_carries_the_delay_less_the_bridge():
     _, delays = sequencer_delays.read_line_log(CASE)
-    text = sequencer_delays.delay_netlist("tt", "lib", delays, 51e-12, "case.log")
+    text = sequencer_delays.delay_netlist("title", "case.log", delays, 51e-12)
     assert ".model delay_sae_f d_buffer rise_delay=1.2490n fall_delay=1.2490n" in text
     assert ".model delay_rwle d_buffer rise_delay=1.0490n fall_delay=1.0490n" in text
     assert text.count("\na") == 34
@@ -70,7 +70,7 @@ def test_netlist_refuses_a_delay_shorter_than_the_bridge():
     _, delays = sequencer_delays.read_line_log(CASE)
     delays["wd3"] = 0.04
     with pytest.raises(DelayError):
-        sequencer_delays.delay_netlist("tt", "lib", delays, 51e-12, "case.log")
+        sequencer_delays.delay_netlist("title", "case.log", delays, 51e-12)
 
 
 def test_kind_error_is_the_farthest_line_in_either_order():
@@ -124,3 +124,31 @@ def test_compare_without_a_routed_log_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     assert sequencer_delays.main(["compare"]) == 1
+
+
+def corner_logs(directory, scale):
+    text = CASE.read_text()
+    directory.mkdir()
+    for corner, liberty in sequencer_delays.read_corner_table().items():
+        lines = [f"liberty = {liberty}"]
+        for line in text.splitlines()[1:]:
+            name, value = line.split(" = ")
+            lines.append(f"{name} = {float(value) * scale.get(corner, 1.0):.4f}")
+        (directory / f"{corner}.log").write_text("\n".join(lines) + "\n")
+
+
+def test_netlists_at_each_corner_and_the_slowest_schematic(tmp_path):
+    corner_logs(tmp_path / "lines", {"ss_cold": 2.0, "ff_hot": 0.5})
+    sequencer_delays.write_netlists(tmp_path / "lines", tmp_path / "out")
+    fast = (tmp_path / "out" / "ff_hot" / "rf_sequencer_delay.spice").read_text()
+    schematic = (tmp_path / "out" / "rf_sequencer_delay.spice").read_text()
+    assert ".model delay_sae_f d_buffer rise_delay=0.5990n" in fast
+    assert ".model delay_sae_f d_buffer rise_delay=2.5490n" in schematic
+
+
+def test_netlists_refuse_a_log_timed_at_another_liberty(tmp_path):
+    corner_logs(tmp_path / "lines", {})
+    log = tmp_path / "lines" / "ff_hot.log"
+    log.write_text(log.read_text().replace("ff_100C_1v95", "ff_n40C_1v95"))
+    with pytest.raises(DelayError):
+        sequencer_delays.write_netlists(tmp_path / "lines", tmp_path / "out")
