@@ -170,8 +170,9 @@ mode the RBL develops from the falling edge at half tick 1 (precharge off)
 to the rising edge at half tick 2 (sense enable), the low phase (1 - D) T.
 In low-power mode the amplifier must resolve and Q settle between the rising
 edge at half tick 2 and the falling edge at half tick 3, when the latch
-closes, the high phase D T. Both lines leave the sequencer through the same
-xor path, so its delay drops out.
+closes, the high phase D T. Both lines leave the sequencer through xor
+paths whose routed delays differ by under 0.06 ns at every corner, so the
+sequencer's delay drops out.
 
 .. list-table:: Duty-cycle bounds at sf_cold, the slowest read corner
    :header-rows: 1
@@ -219,10 +220,11 @@ Electrical characteristics
 The corners are those of the specification: tt (1.8 V, 25 C), ss_cold and
 sf_cold (1.62 V, 0 C), ff_hot and fs_hot (1.98 V, 70 C), with IREF at
 1.0 uA, 0.8 uA and 1.2 uA. The figures come from ``.ci/run`` on a clean
-clone at commit 6dd287f (``build/signoff/kiedualport/spec/values.csv``).
+clone at commit 9b4d8d9 (``build/signoff/kiedualport/spec/values.csv``).
 In the whole-macro benches the column is its extracted netlist and the
 decoders, the bias and the sequencer's output cells are schematics, with
-the sequencer co-simulated and its routed clock-to-line delay.
+the sequencer co-simulated and each line delayed by its routed
+clock-to-line delay at the corner.
 
 .. list-table:: Figures at every corner
    :header-rows: 1
@@ -238,19 +240,19 @@ the sequencer co-simulated and its routed clock-to-line delay.
      - Netlist
    * - Fast read access, clock edge to valid Q
      - at most 12 ns
-     - 11.64 ns
-     - 12.64 ns
-     - 13.96 ns
-     - 11.05 ns
-     - 10.87 ns
+     - 10.24 ns
+     - 12.38 ns
+     - 13.46 ns
+     - 9.25 ns
+     - 9.44 ns
      - extracted column
    * - Low-power read access
      - at most 80 ns
-     - 72.59 ns
-     - 74.89 ns
-     - 77.44 ns
-     - 70.69 ns
-     - 70.16 ns
+     - 70.92 ns
+     - 74.90 ns
+     - 76.60 ns
+     - 68.80 ns
+     - 68.53 ns
      - extracted column
    * - Fast-mode pattern at 20 MHz, bits wrong
      - 0
@@ -300,21 +302,29 @@ the sequencer co-simulated and its routed clock-to-line delay.
      - 699 ns
      - 733 ns
      - schematic
+   * - Co-simulated clock to line against the routed timing, worse kind
+     - within 10 %
+     - +0.04 %
+     - +0.02 %
+     - +0.02 %
+     - -0.06 %
+     - -0.05 %
+     - co-simulation
    * - Model fast access against the transistors
      - within 15 %
-     - +5.5 %
-     - +4.9 %
-     - +4.9 %
-     - +4.9 %
-     - +4.0 %
+     - +7.0 %
+     - +5.0 %
+     - +5.1 %
+     - +6.3 %
+     - +5.1 %
      - model, extracted column
    * - Model low-power access against the transistors
      - within 15 %
-     - +0.8 %
+     - +0.7 %
      - +0.6 %
      - +0.7 %
      - +0.6 %
-     - +0.5 %
+     - +0.6 %
      - model, extracted column
 
 .. list-table:: Figures at one corner
@@ -328,7 +338,7 @@ the sequencer co-simulated and its routed clock-to-line delay.
      - Netlist
    * - Standby current, clocks and IREF stopped, data held
      - at most 2 uA
-     - 0.207 uA
+     - 0.209 uA
      - ff_hot
      - extracted column
    * - Sequencer in reset with CLK stopped, kit cells as transistors
@@ -338,7 +348,7 @@ the sequencer co-simulated and its routed clock-to-line delay.
      - synthesised netlist
    * - Standby of the macro and the sequencer together
      - at most 2 uA
-     - 0.222 uA
+     - 0.223 uA
      - ff_hot
      -
    * - Sequencer library leakage, ff_100C_1v95
@@ -348,12 +358,12 @@ the sequencer co-simulated and its routed clock-to-line delay.
      - routed netlist
    * - Average power, low-power mode, read and write alternating at 1 MHz
      - at most 15 uW
-     - 12.90 uW
+     - 12.15 uW
      - tt
      - extracted column
    * - The same with the sequencer's routed power from the flow
      - at most 15 uW
-     - **29.2 uW, missed**
+     - **28.4 uW, missed**
      - tt
      -
    * - The same with the sequencer as its synthesised kit cells
@@ -363,7 +373,7 @@ the sequencer co-simulated and its routed clock-to-line delay.
      - record ``make lp-power-mapped``
    * - Low-power read energy, stretch
      - at most 3 pJ
-     - **9.13 pJ, missed**
+     - **8.72 pJ, missed**
      - tt
      - extracted column
    * - Sense offset, mean +- 3 sigma, fast tail (40 samples)
@@ -389,11 +399,12 @@ the sequencer co-simulated and its routed clock-to-line delay.
 
 The fast access misses the 12 ns limit at ss_cold and sf_cold. At sf_cold
 the cascode of the tail starts with little gate drive and the drawn routes
-load the amplifier (design notes, fast access at sf_cold), and the routed
-sequencer delay adds 0.85 ns against the estimate that the design was made
-with. The low-power power with the sequencer misses the 15 uW limit, mostly
-in the sequencer's clock gates and flip-flops (design notes, sequencer power
-at the low-power activity). Both stand in signoff/pending.
+load the amplifier (design notes, fast access at sf_cold), and at both
+corners the sequencer's lines are timed at ss_n40C_1v60, the slowest table
+(2.65 ns through the xor). The low-power power with the sequencer misses the
+15 uW limit, mostly in the sequencer's clock gates and flip-flops (design
+notes, sequencer power at the low-power activity). Both stand in
+signoff/pending.
 
 Sense amplifier
 ---------------
@@ -478,7 +489,10 @@ The model bench (command bench ``model``) fits these parameters at each
 corner from short transistor runs of its own: one extracted column read
 through rf_decoder and rf_bias with the other 15 columns as load on the
 shared lines, the column's pin and bitline capacitance, leakage of a
-column, the decoders and the bias, and the bias wake-up. It then runs the
+column, the decoders and the bias, and the bias wake-up. The sequencer's
+delays come from the flow's timing of the routed design at the corner: the
+slowest flip-flop line to the array for every flip-flop output and the
+slowest line through the xor for the others. It then runs the
 model and a whole-macro transistor read (bench/model_read.sp, two reads
 in each mode, which between them give each bit both values) and prints the
 model's error. The table gives the
@@ -497,40 +511,40 @@ commit of this datasheet.
      - Low power, model
      - Error
    * - tt
-     - 11.26 ns
-     - 11.88 ns
-     - +5.5 %
-     - 71.49 ns
-     - 72.06 ns
-     - +0.8 %
+     - 9.82 ns
+     - 10.51 ns
+     - +7.0 %
+     - 70.23 ns
+     - 70.69 ns
+     - +0.7 %
    * - ss_cold
-     - 12.08 ns
-     - 12.66 ns
-     - +4.9 %
-     - 73.68 ns
-     - 74.10 ns
+     - 12.07 ns
+     - 12.67 ns
+     - +5.0 %
+     - 73.66 ns
+     - 74.11 ns
      - +0.6 %
    * - sf_cold
-     - 12.96 ns
-     - 13.59 ns
-     - +4.9 %
-     - 75.50 ns
+     - 12.93 ns
+     - 13.60 ns
+     - +5.1 %
+     - 75.46 ns
      - 76.00 ns
      - +0.7 %
    * - ff_hot
-     - 10.85 ns
-     - 11.39 ns
-     - +4.9 %
-     - 70.05 ns
-     - 70.47 ns
+     - 9.04 ns
+     - 9.61 ns
+     - +6.3 %
+     - 68.32 ns
+     - 68.69 ns
      - +0.6 %
    * - fs_hot
-     - 10.61 ns
-     - 11.03 ns
-     - +4.0 %
-     - 69.58 ns
-     - 69.91 ns
-     - +0.5 %
+     - 9.20 ns
+     - 9.67 ns
+     - +5.1 %
+     - 68.18 ns
+     - 68.56 ns
+     - +0.6 %
 
 The access times of this table are the slower bit of two reads, so they lie
 below those of func_fast and func_lp, which read the whole pattern. The
@@ -579,12 +593,14 @@ model also gives energy and leakage from the same block runs:
 
 Active idle current is mostly the bias branch with IREF. The model's
 standby figure is taken 1 us after a state set by initial conditions, so at
-ff_hot it lies above the 0.208 uA of the standby bench, which measures the
+ff_hot it lies above the 0.209 uA of the standby bench, which measures the
 macro several microseconds into standby.
 
 The records over temperature and supply (``make model-records``, model at
 tt over 0, 25 and 70 C at 1.8 V and over 1.62, 1.8 and 1.98 V at 25 C, and
 at ff_hot over temperature) are in the table below and in the standby curve.
+Every record takes the sequencer delays of its corner (tt or ff_hot), at
+whatever temperature and supply.
 
 .. list-table:: Model records (make model-records)
    :header-rows: 1
@@ -599,59 +615,60 @@ at ff_hot over temperature) are in the table below and in the standby curve.
    * - tt
      - 25 C
      - 1.62 V
-     - 11.98 ns
-     - 72.19 ns
+     - 10.62 ns
+     - 70.82 ns
      - 0.0065 uA
    * - tt
      - 0 C
      - 1.80 V
-     - 11.95 ns
-     - 72.28 ns
+     - 10.58 ns
+     - 70.92 ns
      - 0.0052 uA
    * - tt
      - 25 C
      - 1.80 V
-     - 11.88 ns
-     - 72.06 ns
+     - 10.51 ns
+     - 70.69 ns
      - 0.0090 uA
    * - tt
      - 70 C
      - 1.80 V
-     - 11.74 ns
-     - 71.66 ns
+     - 10.38 ns
+     - 70.29 ns
      - 0.0658 uA
    * - ff
      - 0 C
      - 1.98 V
-     - 11.59 ns
-     - 70.99 ns
+     - 9.81 ns
+     - 69.22 ns
      - 0.0194 uA
    * - tt
      - 25 C
      - 1.98 V
-     - 11.84 ns
-     - 71.95 ns
+     - 10.48 ns
+     - 70.59 ns
      - 0.0130 uA
    * - ff
      - 25 C
      - 1.98 V
-     - 11.50 ns
-     - 70.79 ns
+     - 9.73 ns
+     - 69.02 ns
      - 0.0602 uA
    * - ff
      - 70 C
      - 1.98 V
-     - 11.39 ns
-     - 70.47 ns
+     - 9.61 ns
+     - 68.69 ns
      - 0.3857 uA
 
 Sequencer implementation
 ------------------------
 
-The sequencer (rtl/rf_sequencer.sv) is taken through the stock OpenROAD
-flow on sky130_fd_sc_hd by flow/run_flow.sh (command bench ``seq_flow``),
-with CORNERS slow and fast, a 5 % derate and a clock of 6.25 ns with both
-edges used. The figures below are from ``signoff sim
+The sequencer (rtl/rf_sequencer.sv) is placed and routed by the stock
+OpenROAD flow on sky130_fd_sc_hd when the project is built (flow/run_flow.sh
+route), with CORNERS slow and fast, a 5 % derate and a clock of 6.25 ns
+with both edges used. The command bench ``seq_flow`` checks the routed
+design and prints its figures. The figures below are from ``signoff sim
 signoff/kiedualport.toml seq_flow`` at the commit of this datasheet.
 
 .. list-table::
@@ -670,12 +687,6 @@ signoff/kiedualport.toml seq_flow`` at the commit of this datasheet.
    * - Routing and antenna violations
      - 0
      -
-   * - Clock to line, from a flip-flop
-     - 2.10 ns
-     - ss_n40C_1v60
-   * - Clock to line, through the xor of a two-edge line
-     - 2.65 ns
-     - ss_n40C_1v60
    * - Power at the low-power activity (16 MHz, a read and a write
        alternating at 1 MHz)
      - 16.3 uW
@@ -688,11 +699,51 @@ signoff/kiedualport.toml seq_flow`` at the commit of this datasheet.
      -
 
 The slow corner is the cold table because the kit's cells are slower cold
-than hot at 1.6 V. The clock-to-line delays are carried by the
-co-simulation of every transistor-level bench at every corner, so the
-access times at the fast corners are pessimistic. The kit has no fast
-table between -40 C and 100 C. The synthesised cells simulated as
-transistors in reset at ff_hot (seq_standby) draw 0.015 uA.
+than hot at 1.6 V. The kit has no fast table between -40 C and 100 C. The
+synthesised cells simulated as transistors in reset at ff_hot
+(seq_standby) draw 0.015 uA.
+
+Every line of the co-simulated sequencer carries its own clock-to-pin
+delay in the routed design at the corner of the run, timed without derate
+at the Liberty of the table below (``make seq_delays``, build/flow/lines).
+The kit has no skewed tables, so sf_cold and fs_hot take the slower of the
+two tables beside them. The rows seq_delay_xor and seq_delay_flop hold the
+co-simulated delay at the sequencer's pins within 10 % of these figures.
+
+.. list-table:: Clock to line of the routed sequencer, slowest line of each kind
+   :header-rows: 1
+   :widths: 14 22 22 20 22
+
+   * - Corner
+     - Liberty
+     - Flip-flop to the array
+     - Through the xor
+     - BIAS_EN, RDY, ASLEEP
+   * - tt
+     - tt_025C_1v80
+     - 1.05 ns (WWLE)
+     - 1.28 ns (SAE_F)
+     - 1.18 ns (BIAS_EN)
+   * - ss_cold
+     - ss_n40C_1v60
+     - 2.10 ns (WWLE)
+     - 2.65 ns (PRE_N)
+     - 2.65 ns (BIAS_EN)
+   * - sf_cold
+     - ss_n40C_1v60
+     - 2.10 ns (WWLE)
+     - 2.65 ns (PRE_N)
+     - 2.65 ns (BIAS_EN)
+   * - ff_hot
+     - ff_100C_1v95
+     - 0.73 ns (WWLE)
+     - 0.87 ns (SAE_F)
+     - 0.76 ns (BIAS_EN)
+   * - fs_hot
+     - tt_100C_1v80
+     - 1.06 ns (WWLE)
+     - 1.29 ns (SAE_F)
+     - 1.16 ns (BIAS_EN)
 
 Area
 ----

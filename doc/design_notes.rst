@@ -25,14 +25,33 @@ Co-simulation vectors
    the 24 register outputs.
 
 Sequencer delay in the co-simulation
-   d_cosim updates its outputs without the mapped design's delays. Every
-   sequencer output therefore passes a d_buffer whose delay is the Liberty
-   estimate of the clock path at ss_n40C_1v60 (two clkbuf_4 of 0.4 ns, the
-   dlclkp gate about 0.4 ns, dfrtp clock to Q 0.6 to 0.8 ns), 1.5 ns for a
-   flip-flop output and 1.8 ns for an output that also passes the xor2 cell.
-   The same delay is used at every corner, so the access figures at the fast
-   corners are pessimistic. The routed delay from the flow replaces the
-   estimate once the flow exists, and stands in signoff/pending until then.
+   d_cosim updates its outputs without the routed design's delays, so every
+   sequencer output passes rf_sequencer_delay, one d_buffer a line, whose
+   delay is that line's clock-to-pin delay in the routed sequencer at the
+   corner. flow/run_flow.sh times every output of the routed design, with
+   the derate taken off, at the Liberty that flow/line_corners.txt names
+   for each corner, and tools/sequencer_delays.py writes one netlist a
+   corner from that timing. Each element carries the routed delay less the
+   logic's 1 ps and half the output bridge's 100 ps edge, so the line
+   crosses mid-rail at the sequencer's pin after the routed delay.
+   seq_cosim measures that crossing on 13 lines at every corner, and the
+   rows seq_delay_xor and seq_delay_flop hold each within 10 % of the
+   flow's figure for the same line. The model takes the slowest array line
+   of each kind from the same timing.
+
+   The kit has Liberty at single process corners only. tt, ss_cold and
+   ff_hot take the table nearest their supply and temperature
+   (tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95), and a skewed corner takes
+   the slower of the two tables beside it. A chain of kit cells as
+   transistors (clkbuf_2, clkbuf_8 with 30 fF, inv_1, nand2_1 and buf_2
+   into a buf_4 with 20 fF, mean of rise and fall, a scratch deck not kept)
+   took 445 ps at sf_cold against 576 ps at ss_n40C_1v60 and 384 ps at
+   ff_n40C_1v56, and 303 ps at fs_hot against 342 ps at tt_100C_1v80 and
+   275 ps at ff_100C_1v95. sf_cold therefore takes ss_n40C_1v60 and fs_hot
+   tt_100C_1v80, about 29 % and 13 % slower than the chain at those
+   corners, and ss_n40C_1v60 is 7 % slower than the chain at ss_cold
+   (539 ps). The sequencer's share of the access at sf_cold and ss_cold is
+   pessimistic by that much.
 
 Wake-up count
    The sequencer counts one fixed number of CLK ticks (WAKE_TICKS) after
@@ -403,8 +422,9 @@ Sequencer power at the low-power activity
    gates sees CLK at each tick (2.4 uW together), the tree behind the run
    gate and its 20 flip-flops run from the request to the end of the write
    (four ticks an access in low-power mode), and the flow added 66 hold buffers on the inputs,
-   whose least input delay is taken as zero. With the 12.9 uW of the
-   transistor blocks, the macro takes about 29.2 uW against the 15 uW
+   whose least input delay is taken as zero. With the 12.15 uW of the
+   transistor blocks (lp_power at commit 9b4d8d9), the macro takes about
+   28.4 uW against the 15 uW
    limit (19.06 uW with the synthesised sequencer as transistors), so the goal lp_power_with_sequencer_uw is missed and stands in
    signoff/pending. A first flow run built a clock tree ahead of the gates,
    which ran at every tick and took 10 of 25 uW; the tree is now built only
@@ -415,14 +435,32 @@ Sequencer power at the low-power activity
    an access. None of these is done.
 
 Routed sequencer delay
-   The co-simulation carried the Liberty estimate of the sequencer's clock
-   to line delay, 1.5 ns from a flip-flop and 1.8 ns through the xor. The
-   routed sequencer gives 2.10 ns and 2.65 ns at ss_n40C_1v60 (seq_flow),
+   The co-simulation first carried the Liberty estimate of the sequencer's
+   clock-to-line delay, 1.5 ns from a flip-flop and 1.8 ns through the
+   xor. The routed sequencer gave 2.10 ns and 2.65 ns at ss_n40C_1v60,
    because the clock gate drives a tree of clkbuf_8 and each line leaves
-   through a rebuffered route to its output pin. The delay elements of
-   spice/rf_sequencer.spice now carry the routed figures, at every corner,
-   and every access time grew by about 0.85 ns. The fast access, already
-   missed at sf_cold, is now missed at ss_cold as well.
+   through a rebuffered route to its output pin, and every access time grew
+   by about 0.85 ns when the co-simulation took those figures.
+
+Slow-corner sequencer delay at every corner
+   The co-simulation then carried those two ss_n40C_1v60 figures at every
+   corner, and the model bench read its FLOP_NS and XOR_NS from the same
+   delay elements, so the model agreed with the transistors (+4.0 to +5.5 %
+   in CI at commit 6dd287f) while both were slow by the difference between
+   the slow and the corner's own sequencer delay. No row compared the
+   co-simulated delay with the routed design at the corner. The rows
+   seq_delay_xor and seq_delay_flop, run first on that co-simulation
+   (``signoff sim ... seq_cosim`` at each corner, commit ea66b77), failed at
+   tt (+114.5 % and +121.7 %), ff_hot (+217 % and +229 %) and fs_hot
+   (+114.6 % and +122 %), and the flop row also at ss_cold and sf_cold (-18.6 %),
+   because BIAS_EN leaves 0.55 ns after the other flip-flop lines there. The
+   fix is the delay cell of the departures above, written for every line and
+   corner from the flow's timing and read by the model too. With it the rows
+   hold within 0.1 %, and the model bench's transistor read gives 9.82 ns at
+   tt and 9.04 ns at ff_hot (CI at commit 9b4d8d9), against 11.26 ns and
+   10.85 ns with the slow-corner delays. The model, which had given 11.88 ns
+   and 11.39 ns there, was 21 % and 26 % slower than the macro with its
+   routed sequencer, and now gives 10.51 ns (+7.0 %) and 9.61 ns (+6.3 %).
 
 Sequencer leakage in the Liberty
    The flow reports 4.08 nW of leakage for the sequencer at ff_n40C_1v95
@@ -505,9 +543,11 @@ into func_walk, which runs at tt and ss_cold only, and func_fast kept the
 checkerboard, its inverse and the shared cycle.
 
 The table gives the time of every run in ``.ci/run`` on a clean clone at
-commit 6dd287f, with six runs at a time. Each run is one ngspice thread (the
-flow two), and its time is taken from its run folder (deck written to log
-closed), so it is close to the CPU time of the run.
+commit 9b4d8d9, with four runs at a time. Each run is one ngspice thread,
+and its time is taken from its run folder (deck written to log closed), so
+it is close to the CPU time of the run. The flow's place and route runs in
+``make`` before them (flow/run_flow.sh route, about 130 s of CPU time on two
+threads).
 
 .. list-table::
    :header-rows: 1
@@ -521,101 +561,105 @@ closed), so it is close to the CPU time of the run.
    * - func_lp (checkerboard, inverse, shared cycles at 1 MHz)
      - 65.4 us
      - 5
-     - 869 s
-     - 4,380 s
+     - 1,026 s
+     - 5,234 s
    * - func_fast (the same in fast mode)
      - 4.46 us
      - 5
-     - 726 s
-     - 3,608 s
+     - 845 s
+     - 4,231 s
    * - sa_offset (40 samples at tt, ss_cold and ff_hot)
      - DC sweeps
      - 120
      -
-     - 1,029 s
-   * - func_walk (walking bit, standby, first-RDY read)
-     - 6.86 us
-     - 2
-     - 386 s
-     - 746 s
+     - 1,139 s
    * - model (block runs, model, whole-macro read)
      - 3.66 us read
      - 5
-     - 154 s
-     - 723 s
+     - 170 s
+     - 856 s
+   * - func_walk (walking bit, standby, first-RDY read)
+     - 6.86 us
+     - 2
+     - 424 s
+     - 836 s
    * - rbl_margin (five corners and 40 samples at sf_cold)
      - 2.1 us
      - 45
-     - 14 s
-     - 703 s
+     - 21 s
+     - 693 s
    * - standby (at ff_hot, where its rows run)
      - 7.39 us
      - 1
      -
-     - 410 s
+     - 464 s
    * - lp_power (Gear, 5 ns largest step)
      - 11.4 us
      - 1
-     - 203 s
-     - 203 s
-   * - seq_flow (synthesis, place, route, timing, power)
-     - flow
-     - 1
-     - 91 s
-     - 91 s
+     - 232 s
+     - 232 s
    * - bias_wake
      - 12 us
      - 5
-     - 19 s
-     - 85 s
+     - 17 s
+     - 91 s
    * - cell_write
      - 150 ns
      - 5
      - 11 s
-     - 55 s
+     - 57 s
+   * - seq_cosim (every corner for the delay rows)
+     - sequencer with its output cells
+     - 5
+     - 11 s
+     - 53 s
    * - sa_dc
      - DC, AC and 20 ns
      - 3
-     - 7 s
-     - 36 s
-   * - seq_cosim
-     - sequencer with its output cells
-     - 1
-     - 9 s
-     - 9 s
+     - 10 s
+     - 42 s
    * - seq_standby
      - operating point
      - 1
      -
      - 7 s
+   * - seq_flow (figures of the routed design)
+     - timing, power
+     - 1
+     - 5 s
+     - 5 s
    * - seq_bench and seq_reset (Icarus)
      - logic
      - 2
      -
      - 0 s
    * - fault tail_bias_crossed
-     - its row at every corner
-     - 5
-     -
-     - 736 s
+     - model_access_fast_typical
+     - 1
+     - 142 s
+     - 142 s
    * - fault iref_clamp_polarity
      - its row at every corner
      - 5
      -
-     - 83 s
+     - 147 s
    * - fault sense_window_short
      - seq_bench
      - 1
      -
      - 0 s
 
-All runs took 12,904 s, and ``.ci/run`` took 2,536 s of wall time on
-8 cores (42 minutes) and 13,008 s of user CPU time (217 minutes), against
-the budget of 200 CPU-minutes. The same decks took 773 s (func_lp at tt)
-and 640 s (func_fast at tt) in the run at commit 28a19f9 and 869 s and
-726 s here, so the CPU time of a run moves by about 12 % from one CI run to
-the next with six whole-macro runs sharing the machine. ``make test`` now
-runs four at a time.
+All runs took 14,230 s, and ``.ci/run`` took 3,837 s of wall time on
+8 cores (64 minutes) and 14,560 s of user and system CPU time (243
+minutes), against the budget of 160 CPU-minutes. For its first 25 minutes
+the machine also ran ``make model-records`` and ``make datasheet-runs``
+(two more ngspice runs at a time). Every deck took 10 to 20 % longer than
+the same deck in the run at commit 6dd287f (func_lp 1,026 s against 869 s
+at tt, sa_offset 1,139 s against 1,029 s), including those that this commit
+left unchanged. The bench set differs from that run by seq_cosim at four
+more corners (43 s) and the tail-bias fault at one corner instead of five
+(about 590 s less). On the two-core machine that CI may be given, 243
+CPU-minutes would take over 120 minutes of wall time.
 
 The model bench, its planted fault and the flow added about 25 minutes of
 CPU time, and ``.ci/run`` at commit 28a19f9 took 201.5 CPU-minutes against
@@ -624,7 +668,9 @@ checked against the step halved. rbl_margin now caps its step at 4 ns
 instead of 1 ns (140.67 mV at sf_cold against 140.11 mV at 2 ns and
 140.20 mV at 1 ns, 14.5 s a run against 19.2 s). lp_power caps its step at
 5 ns instead of 2.5 ns (12.899 against 12.884 uW and 9.128 against
-9.147 pJ, 195 s against 254 s). model_read reads its first word in the
+9.147 pJ, 195 s against 254 s). With the corner's own sequencer delays
+(commit 9b4d8d9) the same comparison gave 12.146 against 12.129 uW and
+8.723 against 8.791 pJ, 0.8 % apart. model_read reads its first word in the
 access that writes the second, which saves one fast access. Three other
 changes were tried and not kept, because they saved nothing: reltol at
 2e-3 (lp_power 249 s against 254 s), a 40 ns step cap in func_lp (807 s
@@ -666,6 +712,12 @@ so no row was added.
    * - seq_standby (sequencer as synthesised kit cells)
      - 0.0022 uA in reset
      - 0.0086 uA in reset
+   * - seq_cosim (co-simulated sequencer with the delay cell of the
+       corner)
+     - every line in its half tick, delays within 0.03 % of the routed
+       timing
+     - every line in its half tick, delays within 0.5 % of the routed
+       timing at ff_100C_1v95
    * - mapped sequencer, reset, wake-up, one fast read and write (a deck
        outside the configuration)
      - every line in its half tick, SAE_F 1.44 ns after its edge

@@ -5,7 +5,8 @@ The plan of kiedualport was reviewed before design work by reading and hand
 calculation only. The table keeps each finding with the test or run that
 covers it. A second reading of the plan against the specification added the
 cases R10 to R13. A review of the first schematic design, with runs, added
-R14 to R23. Runs named here are rows and benches of
+R14 to R23, and a whole-macro read with the routed sequencer's delays added
+R24. Runs named here are rows and benches of
 ``signoff run signoff/kiedualport.toml`` unless the table says otherwise.
 
 .. list-table::
@@ -114,13 +115,12 @@ R14 to R23. Runs named here are rows and benches of
      - The access figure left out the sequencer's clock tree, clock gate and
        flip-flop delay.
      - serious
-     - The co-simulation adds the sequencer's delay at the slow corner as an
-       explicit output delay of every sequencer output, first the Liberty
-       estimate and now the routed figure.
-     - seq_flow prints the routed delay at ss_n40C_1v60 (2.10 ns from a
-       flip-flop, 2.65 ns through the xor), which spice/rf_sequencer.spice
-       now carries in place of the estimate, so access_fast and access_lp
-       (func_fast, func_lp) and the model's agreement rows include it.
+     - The co-simulation delays every sequencer output by that line's
+       clock-to-pin delay in the routed sequencer, timed by the flow at the
+       corner's Liberty.
+     - seq_delay_xor and seq_delay_flop (seq_cosim) at every corner, so
+       access_fast and access_lp (func_fast, func_lp) and the model's
+       agreement rows include the delay.
    * - R13
      - Without an acknowledgement of standby, CLK can be stopped with the
        tails on, 256 uA against the 2 uA limit.
@@ -200,3 +200,10 @@ R14 to R23. Runs named here are rows and benches of
      - minor
      - Each entry names the row or test that covers it.
      - This table.
+   * - R24
+     - The co-simulation and the model carried the slow corner's sequencer
+       delay everywhere, so the model ran 21 to 26 % slower than the macro
+       at tt and ff_hot.
+     - serious
+     - Each line's routed delay at the corner, from the flow's timing.
+     - seq_delay_xor, seq_delay_flop, model_access_fast.

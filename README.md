@@ -48,35 +48,36 @@ Results
 The macro's figures at every corner, the timing, the model and the curves are
 in the datasheet (doc/datasheet.rst). The table below gives the worst result
 of each row of the specification from ``.ci/run`` on a clean clone at commit
-6dd287f, which ended SIGNOFF OPEN for ``signoff/kiedualport.toml`` (only
+9b4d8d9, which ended SIGNOFF OPEN for ``signoff/kiedualport.toml`` (only
 rows listed in ``signoff/pending`` open) and SIGNOFF PASS for
 ``signoff/rf_column.toml``. Every whole-macro bench and rbl_margin simulate
 the column's extracted netlist ("extracted"), with the decoders, bias and
-sequencer output cells on the schematic, the sequencer co-simulated with its
-routed clock-to-line delay, and the routes outside the columns as estimated
-wire loads. sa_dc, sa_offset, cell_write and bias_wake test a block alone on
-its schematic. The complete table is written to
-``build/signoff/kiedualport/spec/table.md``.
+sequencer output cells on the schematic, the sequencer co-simulated with the
+routed clock-to-line delay of each line at the corner, and the routes outside
+the columns as estimated wire loads. sa_dc, sa_offset, cell_write and
+bias_wake test a block alone on its schematic. The complete table is written
+to ``build/signoff/kiedualport/spec/table.md``.
 
 | Figure | Limit | Worst result | Bench |
 |---|---|---|---|
 | Fast-mode pattern at 20 MHz, bits read wrong | 0 | 0 at all 5 corners | func_fast, extracted |
 | Low-power pattern at 1 MHz, bits read wrong | 0 | 0 at all 5 corners | func_lp, extracted |
-| Fast read access, clock edge to valid output | at most 12 ns | **13.96 ns at sf_cold, 12.64 ns at ss_cold, missed** | func_fast, extracted |
-| Low-power read access, clock edge to valid output | at most 80 ns | 77.44 ns at sf_cold | func_lp, extracted |
+| Fast read access, clock edge to valid output | at most 12 ns | **13.46 ns at sf_cold, 12.38 ns at ss_cold, missed** | func_fast, extracted |
+| Low-power read access, clock edge to valid output | at most 80 ns | 76.60 ns at sf_cold | func_lp, extracted |
 | Read bitline from the reference, worse stored value | at least 60 mV | 140.7 mV at sf_cold | rbl_margin, extracted |
 | Sense offset, mean +- 3 sigma, fast tail | within +-45 mV | -35.0 mV (40 samples a corner at tt, ss_cold, ff_hot) | sa_offset, schematic |
 | Sense offset, mean +- 3 sigma, low-power tail | within +-45 mV | -36.6 mV (40 samples a corner at tt, ss_cold, ff_hot) | sa_offset, schematic |
 | VDD - abs(VGS3) + VT1 above the precharge level | at least 0 mV | 83.2 mV at ss_cold, 24.9 mV at sf_cold | sa_dc, schematic |
-| Standby current, clocks and IREF stopped | at most 2 uA | 0.207 uA at ff_hot (0.222 uA with the sequencer's cells) | standby, extracted; seq_standby |
-| Average power, low-power mode, read and write at 1 MHz | at most 15 uW | 12.90 uW at tt; **29.2 uW with the sequencer's routed power, missed** | lp_power, extracted; seq_flow |
-| Model read access against the transistors | within +-15 % | +5.5 % fast, +0.8 % low power | model, extracted |
+| Standby current, clocks and IREF stopped | at most 2 uA | 0.209 uA at ff_hot (0.223 uA with the sequencer's cells) | standby, extracted; seq_standby |
+| Average power, low-power mode, read and write at 1 MHz | at most 15 uW | 12.15 uW at tt; **28.4 uW with the sequencer's routed power, missed** | lp_power, extracted; seq_flow |
+| Model read access against the transistors | within +-15 % | +7.0 % fast, +0.7 % low power | model, extracted |
+| Co-simulated sequencer clock to line against the routed timing at the corner | within +-10 % | -0.06 % at ff_hot | seq_cosim |
 | Sequencer bench, failed checks | 0 | 0 | seq_bench (Icarus) |
 | Sequencer outputs unknown after reset | 0 | 0 | seq_reset (Icarus) |
 | Routed sequencer, setup and hold slack, 5 % derate | at least 0 ns | 0.072 ns setup, 0.236 ns hold | seq_flow |
 | Routed sequencer, routing and antenna violations | 0 | 0 | seq_flow |
-| Standby current, stretch | at most 0.7 uA | 0.207 uA at ff_hot | standby, extracted |
-| Low-power read energy per word, stretch | at most 3 pJ | **9.13 pJ at tt, missed** | lp_power, extracted |
+| Standby current, stretch | at most 0.7 uA | 0.209 uA at ff_hot | standby, extracted |
+| Low-power read energy per word, stretch | at most 3 pJ | **8.72 pJ at tt, missed** | lp_power, extracted |
 
 The misses stand in ``signoff/pending`` with their causes. The column is
 6.0 um by 80.9 um (485.3 um², a 16-column array about 96 um by 81 um), and
