@@ -652,14 +652,16 @@ threads).
 All runs took 14,230 s, and ``.ci/run`` took 3,837 s of wall time on
 8 cores (64 minutes) and 14,560 s of user and system CPU time (243
 minutes), against the budget of 160 CPU-minutes. For its first 25 minutes
-the machine also ran ``make model-records`` and ``make datasheet-runs``
-(two more ngspice runs at a time). Every deck took 10 to 20 % longer than
-the same deck in the run at commit 6dd287f (func_lp 1,026 s against 869 s
-at tt, sa_offset 1,139 s against 1,029 s), including those that this commit
-left unchanged. The bench set differs from that run by seq_cosim at four
-more corners (43 s) and the tail-bias fault at one corner instead of five
-(about 590 s less). On the two-core machine that CI may be given, 243
-CPU-minutes would take over 120 minutes of wall time.
+the machine also ran ``make model-records`` and ``make datasheet-runs``,
+but the next run, at commit b5fd9d1 on an otherwise idle machine, took
+14,401 s (240 minutes) and 3,820 s of wall time with the same figures.
+Every deck took 10 to 20 % longer than the same deck in the run at commit
+6dd287f (func_lp 1,026 s against 869 s at tt, sa_offset 1,139 s against
+1,029 s), including those that this commit left unchanged. The bench set
+differs from that run by seq_cosim at four more corners (43 s) and the
+tail-bias fault at one corner instead of five (about 590 s less). On the
+two-core machine that CI may be given, 240 CPU-minutes would take over
+120 minutes of wall time.
 
 The model bench, its planted fault and the flow added about 25 minutes of
 CPU time, and ``.ci/run`` at commit 28a19f9 took 201.5 CPU-minutes against
