@@ -57,6 +57,18 @@ def test_bridge_offset_refuses_an_uneven_bridge():
         sequencer_delays.bridge_offset(text)
 
 
+def test_instance_of_the_sequencer_lists_the_ports_in_order():
+    sequencer_delays.check_instance((ROOT / "spice" / "rf_sequencer.spice").read_text())
+
+
+def test_instance_with_two_ports_swapped_fails():
+    text = (ROOT / "spice" / "rf_sequencer.spice").read_text()
+    swapped = text.replace("raq0_q raq1_q", "raq1_q raq0_q", 1)
+    assert swapped != text
+    with pytest.raises(DelayError):
+        sequencer_delays.check_instance(swapped)
+
+
 def test_netlist_carries_the_delay_less_the_bridge():
     _, delays = sequencer_delays.read_line_log(CASE)
     text = sequencer_delays.delay_netlist("title", "case.log", delays, 51e-12)
