@@ -356,7 +356,8 @@ clock-to-line delay at the corner.
      - 4,150 nW
      - Liberty
      - routed netlist
-   * - Average power, low-power mode, read and write alternating at 1 MHz
+   * - Average power, low-power mode, read and write alternating at 1 MHz,
+       sequencer co-simulated and drawing no current
      - at most 15 uW
      - 12.15 uW
      - tt

@@ -69,7 +69,7 @@ to ``build/signoff/kiedualport/spec/table.md``.
 | Sense offset, mean +- 3 sigma, low-power tail | within +-45 mV | -36.6 mV (40 samples a corner at tt, ss_cold, ff_hot) | sa_offset, schematic |
 | VDD - abs(VGS3) + VT1 above the precharge level | at least 0 mV | 83.2 mV at ss_cold, 24.9 mV at sf_cold | sa_dc, schematic |
 | Standby current, clocks and IREF stopped | at most 2 uA | 0.209 uA at ff_hot (0.223 uA with the sequencer's cells) | standby, extracted; seq_standby |
-| Average power, low-power mode, read and write at 1 MHz | at most 15 uW | 12.15 uW at tt; **28.4 uW with the sequencer's routed power, missed** | lp_power, extracted; seq_flow |
+| Average power, low-power mode, read and write at 1 MHz | at most 15 uW | 12.15 uW at tt with the sequencer co-simulated and drawing no current; **28.4 uW with the sequencer's routed power, missed** | lp_power, extracted; seq_flow |
 | Model read access against the transistors | within +-15 % | +7.0 % fast, +0.7 % low power | model, extracted |
 | Co-simulated sequencer clock to line against the routed timing at the corner | within +-10 % | -0.06 % at ff_hot | seq_cosim |
 | Sequencer bench, failed checks | 0 | 0 | seq_bench (Icarus) |
